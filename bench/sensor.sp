@@ -1,0 +1,39 @@
+cairn-thermo sensor from power-up
+.include spice/tsense_analog.spice
+.include spice/tsense.spice
+
+* supply ramp from 0 V in 10 us
+Vramp SUP 0 PWL(0 0 10u {vdd})
+Rsupply SUP VDD 1
+
+* EN from an MCU register at the end of the ramp, then low for 30 us after the reading
+Venable ENS 0 PWL(0 0 10u 0 10.005u {vdd} 405u {vdd} 405.005u 0 435u 0 435.005u {vdd})
+Renable ENS EN 1k
+
+* 100 kHz clock, 5 ns edges
+Vclock CLKS 0 PULSE(0 {vdd} 12u 5n 5n 4.995u 10u)
+Rclock CLKS CLK 1k
+
+* bias current from the MCU, 500 Mohm source
+Ibias SUP IBIAS 200n
+Rbias SUP IBIAS 500meg
+
+* ADC input: 5 pF reset to 0 V, then 20 us acquisition through a 2 kohm gate, once after
+* power-up and once after the second enable
+Vreset RESET 0 PWL(0 {vdd} 378u {vdd} 378.005u 0 780u 0 780.005u {vdd} 803u {vdd} 803.005u 0)
+Vsample SAMPLE 0 PWL(0 0 380u 0 380.005u {vdd} 400u {vdd} 400.005u 0 805u 0 805.005u {vdd} 825u {vdd} 825.005u 0)
+Vsampleb SAMPLEB 0 PWL(0 {vdd} 380u {vdd} 380.005u 0 400u 0 400.005u {vdd} 805u {vdd} 805.005u 0 825u 0 825.005u {vdd})
+XSN VPTAT SAMPLE CS 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP VPTAT SAMPLEB CS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN CS RESET 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCS CS 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+X1 VDD 0 EN CLK IBIAS VPTAT CAL_DONE tsense
+
+.control
+tran 20n 827u 0 200n
+set wr_singlescale
+set wr_vecnames
+wrdata sensor.txt v(cal_done) i(vramp) v(cs) v(vptat) v(en) v(x1.d5) v(x1.d4) v(x1.d3) v(x1.d2) v(x1.d1) v(x1.d0) v(x1.pg) v(x1.xanalog.out) v(x1.xanalog.va) v(x1.cal) v(x1.preset) v(x1.comp)
+.endc
+.end

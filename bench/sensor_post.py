@@ -1,0 +1,53 @@
+"""Figures of the sensor bench"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tsense.convert import temperature  # noqa: E402
+from tsense.measure import average, code_from_levels, first_crossing, value_at  # noqa: E402
+from tsense.waveform import read_columns  # noqa: E402
+
+ACQUISITION_END = 400e-6
+SECOND_ENABLE = 435e-6
+SECOND_ACQUISITION_END = 825e-6
+CURRENT_WINDOW = 10e-6
+
+
+def reading(time, columns, vdd, temp, when):
+    """Code, sampled VPTAT and temperature error at the end of an acquisition."""
+    bits = [value_at(time, columns[f"v(x1.d{bit})"], when) for bit in range(5, -1, -1)]
+    sampled = value_at(time, columns["v(cs)"], when)
+    return code_from_levels(bits, vdd), sampled, temperature(sampled) - temp
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    columns = read_columns(folder / "sensor.txt")
+    time = columns["time"]
+    print(f"read {len(time)} points of {len(columns) - 1} signals", file=sys.stderr)
+
+    cal_done = first_crossing(time, columns["v(cal_done)"], vdd / 2, rising=True)
+    supply = [-current for current in columns["i(vramp)"]]
+    idd = average(time, supply, cal_done + 2e-6, cal_done + 2e-6 + CURRENT_WINDOW)
+    code, sampled, error = reading(time, columns, vdd, temp, ACQUISITION_END)
+
+    # read again after a short disable
+    cal_done_again = first_crossing(time, columns["v(cal_done)"], vdd / 2, after=SECOND_ENABLE)
+    code_again, _, error_again = reading(time, columns, vdd, temp, SECOND_ACQUISITION_END)
+
+    print(f"cal_done_us = {cal_done * 1e6:.3f}")
+    print(f"idd_ua = {idd * 1e6:.4f}")
+    print(f"code = {code}")
+    print(f"vptat_sampled_v = {sampled:.6f}")
+    print(f"temp_error_c = {error:.4f}")
+    print(f"reenable_cal_done_us = {(cal_done_again - SECOND_ENABLE) * 1e6:.3f}")
+    print(f"reenable_code = {code_again}")
+    print(f"reenable_error_c = {error_again:.4f}")
+
+
+if __name__ == "__main__":
+    main()

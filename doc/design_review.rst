@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. The
+table keeps each failing case they showed, the fix now in the design, and the
+test or run that covers it. Runs named here are benches of
+``signoff/tsense.toml`` and run in CI unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A comparator matched to a mirror unit puts about 5 pF on the OTA output,
+       so later bits are decided on a stale output and the transient code
+       leaves the DC code.
+     - high
+     - Comparator of two small lvt pmos on OUT and PG, about 7 fF on OUT by
+       its gate area. OUT
+       is preset to PG at each trial, and the FSM samples two full cycles after
+       the trial.
+     - ``calib`` at every corner (row calibration_code), with a second offset a
+       quarter LSB below a code boundary (figure boundary_code_error) and OUT
+       less PG printed at each sampling edge.
+   * - DR2
+     - At ss_cold a regular pfet_01v8 bank puts PG near 0.2 V, and the OTA
+       output and pair lose their headroom.
+     - high
+     - pfet_01v8_lvt for the mirror bank, the OTA loads and the comparator; a
+       regular nmos input pair. PG sits at 0.66 V at ss_cold.
+     - ``headroom`` at ss_cold: row input_cm, with the gain at the run output
+       level and the pair's and tail's margins.
+   * - DR3
+     - A hold current copied from IBIAS put the comparator threshold 60 to
+       120 mV from the run point.
+     - medium
+     - The loop settles closed, PG then holds its own value, and the comparator
+       compares OUT with PG.
+     - ``offset`` prints the closed-loop V(VB) - V(VA) at every corner (row
+       offset_residual).
+   * - DR4
+     - A set-compare-keep walk leaves a one-sided residual of up to one LSB,
+       and the LSB grows with nVT.
+     - high
+     - The trial sits half an LSB below the code, so the held code is the
+       nearest. The unit is 0.74 nA, for an LSB near 0.29 mV at 85 C.
+     - ``offset`` prints lsb_mv and the signed residual of all 20 samples at
+       each corner; ``tests/test_search.py`` walks offsets 0.1 and 0.9 LSB past
+       a code level in both directions.
+   * - DR5
+     - R2 near 600 kohm in silicon at ss_cold and -40 C leaves the 5 pF
+       under-settled after 20 us.
+     - medium
+     - K = 3 and R2 = 8/3 R1, so R2 is 293 kohm.
+     - ``temperature`` prints acquisition_error_mv, VPTAT at the end of the
+       20 us acquisition less its settled value. The resistor's temperature
+       coefficient, which ngspice drops, belongs to the model, which is not
+       built yet (listed in ``signoff/pending``).
+   * - DR6
+     - The error budget worked at 27 C only, with the worst of 20 samples taken
+       as 2 sigma.
+     - high
+     - Budget at 85 C with every term; K and R2/R1 tightened.
+     - ``temperature``: 20 samples at -40, 27 and 85 C at every corner (row
+       temp_error). The per-term sigma at 85 C comes with the model.
+   * - DR7
+     - The loop factor was written gm_P (R1 - VT/I) instead of gm_P R1.
+     - medium
+     - Formula corrected; unity-gain frequency above 15 kHz.
+     - ``loop`` prints ugf_khz, pole_spread and ugf_hand_khz at -40 and 85 C at
+       every corner (row phase_margin).
+   * - DR8
+     - A 64-code DC sweep in each of 180 runs does not fit the CI time.
+     - medium
+     - The DC search walks the six codes of the FSM. Planted faults aim at the
+       offset bench.
+     - CI time of each bench in the README.
+   * - DR9
+     - 60 to 90 pF on PG slows the loop, and six release cycles did not cover
+       its settling.
+     - medium
+     - Six start and six release cycles with the loop's unity gain at 15.6 kHz
+       or more; CAL_DONE 36 cycles after EN (see the design failure "Loop not
+       settled when PG is held" for why the start grew).
+     - ``sensor`` at every corner (rows startup and function).
+   * - SR1
+     - After a short disable VA is still charged, so a kick that watches VA
+       does nothing and the OTA alone must pull PG down within the start.
+     - high
+     - VA and VB are pulled to VSS while EN is low, and the kick watches the
+       core current through a small copy of the mirror, not VA.
+     - ``sensor`` enables again 30 us after the reading and prints
+       reenable_cal_done_us, reenable_code and reenable_error_c at every corner,
+       -40 C at ss_cold.
+   * - SR2
+     - Calibration transients without mismatch keep code 100000, so miswired
+       DAC bits pass every row.
+     - high
+     - The calibration bench adds a known offset to the OTA's input device in
+       both the DC search and the transient.
+     - ``calib`` aims at codes 45, 22 and 51 at tt, ss_cold and ff_hot: every
+       bit is 1 and 0 somewhere, and reversing code[4:0] changes each code.

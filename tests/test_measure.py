@@ -1,0 +1,77 @@
+import math
+
+import pytest
+
+from tsense.measure import average, code_from_levels, first_crossing, value_at
+
+
+def ramp(start, stop, points=101):
+    time = [start + (stop - start) * i / (points - 1) for i in range(points)]
+    return time
+
+
+def test_value_at_interpolates():
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 10.0, 30.0]
+    assert value_at(time, values, 0.5) == pytest.approx(5.0)
+    assert value_at(time, values, 1.5) == pytest.approx(20.0)
+
+
+def test_value_outside_record_fails():
+    with pytest.raises(ValueError):
+        value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def test_rising_and_falling_crossings_differ():
+    time = ramp(0.0, 10e-6)
+    pulse = [1.8 if 2e-6 <= t < 6e-6 else 0.0 for t in time]
+    rising = first_crossing(time, pulse, 0.9, rising=True)
+    falling = first_crossing(time, pulse, 0.9, rising=False)
+    assert rising == pytest.approx(2e-6, abs=0.11e-6)
+    assert falling == pytest.approx(6e-6, abs=0.11e-6)
+
+
+def test_crossing_after_a_time():
+    time = ramp(0.0, 10e-6)
+    square = [1.0 if int(t / 2e-6) % 2 else 0.0 for t in time]
+    assert first_crossing(time, square, 0.5, after=3e-6) == pytest.approx(6e-6, abs=0.11e-6)
+
+
+def test_missing_crossing_fails():
+    with pytest.raises(ValueError):
+        first_crossing([0.0, 1.0], [0.0, 0.1], 0.5)
+
+
+def test_average_of_a_known_signal():
+    time = ramp(0.0, 1.0, 1001)
+    values = [2.0 + math.sin(2 * math.pi * 5 * t) for t in time]
+    assert average(time, values, 0.0, 1.0) == pytest.approx(2.0, abs=1e-3)
+    steps = [1.0 if t < 0.5 else 3.0 for t in time]
+    assert average(time, steps, 0.25, 0.75) == pytest.approx(2.0, abs=0.01)
+    assert average(time, steps, 0.6, 0.9) == pytest.approx(3.0)
+
+
+def test_average_window_must_lie_in_record():
+    with pytest.raises(ValueError):
+        average([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+    with pytest.raises(ValueError):
+        average([0.0, 1.0], [1.0, 1.0], 0.7, 0.2)
+
+
+def test_code_is_msb_first():
+    assert code_from_levels([1.8, 0, 0, 0, 0, 1.8], 1.8) == 33
+    assert code_from_levels([0, 0, 0, 0, 0, 1.8], 1.8) == 1
+    assert code_from_levels([1.8, 1.8, 0, 1.8, 0, 0], 1.8) == 52
+
+
+def test_level_between_rails_fails():
+    with pytest.raises(ValueError):
+        code_from_levels([1.8, 0.9, 0.0], 1.8)
+
+
+@pytest.mark.parametrize("time, values", [
+    ([], []), ([0.0, 1.0], [1.0]), ([0.0, 2.0, 1.0], [0.0, 0.0, 0.0]), ([0.0, 1.0], [0.0, float("nan")]),
+])
+def test_garbled_records_fail(time, values):
+    with pytest.raises(ValueError):
+        value_at(time, values, 0.5)

@@ -1,0 +1,28 @@
+import pytest
+
+from tsense.waveform import read_columns
+
+
+def test_reads_named_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) i(vdd)\n 0 1 -2e-6\n 1e-6 1.5 -3e-6\n")
+    columns = read_columns(path)
+    assert columns["time"] == [0.0, 1e-6]
+    assert columns["v(a)"] == [1.0, 1.5]
+    assert columns["i(vdd)"] == [-2e-6, -3e-6]
+
+
+@pytest.mark.parametrize("text", [
+    "", " time v(a)\n", " v(a) time\n 0 1\n", " time v(a)\n 0 1 2\n", " time v(a)\n 0 nan\n",
+    " time v(a)\n 0 x\n",
+])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_columns(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_columns(tmp_path / "absent.txt")

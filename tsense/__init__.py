@@ -1,0 +1,1 @@
+"""cairn-thermo temperature sensor: conversion, calibration search and bench helpers."""

@@ -1,0 +1,193 @@
+"""DC search and acquisition runs of the analog circuit"""
+import os
+import sys
+from pathlib import Path
+
+from tsense.measure import value_at
+from tsense.search import BITS, ZERO_CODE, sar_search
+from tsense.spice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ["D5", "D4", "D3", "D2", "D1", "D0", "HALF", "CAL", "PRESET", "CMPEN"]
+
+# sampling switch timing of the ADC, seconds
+RESET_END = 4e-6
+ACQUIRE_START = 5e-6
+ACQUIRE_END = 25e-6
+
+
+class Corner:
+    """What signoff passes to a command bench."""
+
+    KEYS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+            "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in self.KEYS if not environ.get(key)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+    def at_supply(self, vdd):
+        """The same corner at another supply voltage."""
+        other = object.__new__(Corner)
+        other.__dict__.update(self.__dict__, vdd=vdd)
+        return other
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def analog_deck(corner, title, extra=""):
+    vdd = corner.vdd
+    logic = "\n".join(f"V{name.lower()} {name} 0 0" for name in LOGIC)
+    return f"""* {title}
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT}/spice/tsense_analog.spice
+.model bench_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+
+* supply, enable and bias source of 500 Mohm
+Vsup VDD 0 {vdd}
+Ven EN 0 {vdd}
+Ibias VDD IBIAS 200n
+Rbias VDD IBIAS 500meg
+
+* logic levels as the cell buffers hold them
+{logic}
+
+* held gate voltage, switched in only for the comparisons
+Vheld PGHELD 0 0.9
+Vhold HOLD 0 0
+Shold PGHELD PG HOLD 0 bench_switch
+
+X1 VDD 0 EN IBIAS VPTAT D5 D4 D3 D2 D1 D0 HALF CAL PRESET CMPEN COMP PG PG tsense_analog
+{extra}
+.nodeset v(PG)={vdd - 0.85:.3f} v(x1.va)=0.67 v(x1.vb)=0.67 v(VPTAT)=0.66
+.end
+"""
+
+
+ACQUISITION = """
+* ADC sampling capacitor, 5 pF, reset to 0 V, read through a 2 kohm gate
+Vsample SAMPLE 0 PWL(0 0 {start} 0 {start_edge} {vdd} {end} {vdd} {end_edge} 0)
+Vsampleb SAMPLEB 0 PWL(0 {vdd} {start} {vdd} {start_edge} 0 {end} 0 {end_edge} {vdd})
+Vreset RESET 0 PWL(0 {vdd} {reset} {vdd} {reset_edge} 0)
+XSN VPTAT SAMPLE CS 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP VPTAT SAMPLEB CS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN CS RESET 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCS CS 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+"""
+
+
+class AnalogBench:
+    """One circuit, one mismatch draw, many operating points."""
+
+    def __init__(self, corner, title, acquisition=False):
+        self.acquisition = acquisition
+        self.session = Session(log_path=corner.folder / f"{title}.ngspice.log")
+        self.reload(corner, title)
+
+    def reload(self, corner, title):
+        """Load the circuit of another corner into the same ngspice instance."""
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.deck = corner.folder / f"{title}.sp"
+        extra = ""
+        if self.acquisition:
+            extra = ACQUISITION.format(
+                vdd=corner.vdd, start=ACQUIRE_START, start_edge=ACQUIRE_START + 5e-9,
+                end=ACQUIRE_END, end_edge=ACQUIRE_END + 5e-9, reset=RESET_END,
+                reset_edge=RESET_END + 5e-9)
+        self.deck.write_text(analog_deck(corner, title, extra))
+        self.session.load(self.deck)
+        self.levels = {name: 0.0 for name in LOGIC}
+
+    def set_level(self, name, high):
+        self.levels[name] = self.vdd if high else 0.0
+        self.session.alter(f"v{name.lower()}", self.levels[name])
+
+    def set_code(self, code, half):
+        if not 0 <= code < (1 << BITS):
+            raise ValueError(f"code {code} out of range")
+        for bit in range(BITS):
+            self.set_level(f"D{bit}", bool(code >> bit & 1))
+        self.set_level("HALF", half)
+
+    def run_mode(self, code):
+        self.session.alter("vhold", 0.0)
+        for name in ("CAL", "PRESET", "CMPEN"):
+            self.set_level(name, False)
+        self.set_code(code, half=False)
+
+    def hold_mode(self, code, pg_held):
+        self.session.alter("vheld", pg_held)
+        self.session.alter("vhold", 1.0)
+        self.set_level("CAL", True)
+        self.set_level("CMPEN", True)
+        self.set_level("PRESET", False)
+        self.set_code(code, half=True)
+
+    def op(self):
+        self.session.op()
+        for name in ("pg", "x1.va", "x1.vb", "vptat", "x1.out"):
+            value = self.node(name)
+            if not -0.1 <= value <= self.vdd + 0.1:
+                raise SimulationError(f"false operating point: {name} at {value:g} V")
+
+    def node(self, name):
+        return self.session.value(name)
+
+    def residual_mv(self):
+        """Closed-loop error voltage V(VB) - V(VA) of the current operating point."""
+        return (self.node("x1.vb") - self.node("x1.va")) * 1e3
+
+    def settle_run(self, code):
+        self.run_mode(code)
+        self.op()
+        return self.residual_mv()
+
+    def search(self):
+        """DC calibration as the FSM walks it; returns code, pre_mv, residual_mv, PG held."""
+        pre_mv = self.settle_run(ZERO_CODE)
+        pg_held = self.node("pg")
+        progress(f"{self.corner.name}: loop at code {ZERO_CODE}, V(VB)-V(VA) {pre_mv:+.4f} mV, "
+                 f"PG held at {pg_held:.4f} V")
+
+        def trips(code):
+            self.hold_mode(code, pg_held)
+            self.op()
+            answer = self.node("comp") > self.vdd / 2
+            progress(f"  trial {code:06b}: OUT {self.node('x1.out'):.3f} V, COMP {int(answer)}")
+            return answer
+
+        code = sar_search(trips)
+        residual_mv = self.settle_run(code)
+        progress(f"{self.corner.name}: code {code:06b} ({code}), residual {residual_mv:+.4f} mV")
+        return code, pre_mv, residual_mv, pg_held
+
+    def lsb_mv(self):
+        """Step of the loop error between codes 32 and 33, positive for the intended polarity."""
+        return self.settle_run(ZERO_CODE) - self.settle_run(ZERO_CODE + 1)
+
+    def acquire(self, code):
+        """Run the loop at code and sample VPTAT onto 5 pF; returns (sampled, settled) volts."""
+        self.run_mode(code)
+        self.op()
+        settled = self.node("vptat")
+        self.session.checked(f"tran 20n {ACQUIRE_END + 1e-6:g}")
+        time = self.session.vector("time")
+        sampled = value_at(time, self.session.vector("cs"), ACQUIRE_END)
+        return sampled, settled
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
