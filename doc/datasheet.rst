@@ -120,6 +120,8 @@ estimated wire loads. Temperature errors use the single conversion in ``tsense/c
 The figure below shows the whole circuit at tt from the start of the supply ramp: the kick and the
 loop settling, PG held through the search while OUT is preset and then moves to either side of it,
 the code converging, the release, CAL_DONE and the first reading; then EN low for 30 us and the
-same sequence again. It was drawn by ``doc/plot_sensor.py`` from the sensor bench's waveforms.
+same sequence again. VPTAT sags by up to 10 % during the search, because each preset connects the
+OTA, unbalanced by its trial, to PG for one cycle. The release restores it before CAL_DONE. The
+figure was drawn by ``doc/plot_sensor.py`` from the sensor bench's waveforms at tt.
 
 .. image:: sensor_tt.png

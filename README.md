@@ -64,15 +64,19 @@ FSM's d_cosim library and the two netlists that scripts type out (`spice/gen_pta
 
 ## Benches
 
-| Bench | Kind | What it runs | Runs in CI | CI time |
+| Bench | Kind | What it runs | Runs in CI | Time |
 |---|---|---|---|---|
-| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading | 3 | see below |
-| offset | command | six-code DC search as the FSM walks it | 60 | |
-| calib | command | DC search and the FSM's transient on two known offsets | 3 | |
-| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | |
-| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | |
-| loop | deck | Middlebrook's double injection at the run switch | 6 | |
-| headroom | deck | OTA alone: gain at the run output level and a common-mode sweep | 1 | |
+| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading | 3 | 45 s |
+| offset | command | six-code DC search as the FSM walks it | 60 | 36 s |
+| calib | command | DC search and the FSM's transient on two known offsets | 3 | 53 s |
+| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 211 s |
+| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 14 s |
+| loop | deck | Middlebrook's double injection at the run switch | 6 | 10 s |
+| headroom | deck | OTA alone: gain at the run output level and a common-mode sweep | 1 | 4 s |
+
+Each time is `signoff sim signoff/tsense.toml BENCH` over all of the bench's runs, alone on 8 cores,
+on 2026-12-25. In `signoff run` the benches share the cores: the spec check took 281 s and the
+planted fault (the comparator's inputs swapped, which must fail the offset row) 346 s.
 
 The documents in `doc/` cover the design review (`doc/design_review.rst`), the design failures met on
 the way (`doc/failures.rst`) and the datasheet (`doc/datasheet.rst`).
