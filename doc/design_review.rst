@@ -48,7 +48,8 @@ test or run that covers it. Runs named here are benches of
        and the LSB grows with nVT.
      - high
      - The trial sits half an LSB below the code, so the held code is the
-       nearest. The unit is 0.74 nA, for an LSB near 0.29 mV at 85 C.
+       nearest. The DAC unit is about 0.7 nA, for an LSB of 0.26 to 0.32 mV
+       over the 20 samples at ff_hot and 85 C.
      - ``offset`` prints lsb_mv and the signed residual of all 20 samples at
        each corner; ``tests/test_search.py`` walks offsets 0.1 and 0.9 LSB past
        a code level in both directions.
