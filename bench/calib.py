@@ -27,7 +27,7 @@ def offset_alter(top, delvto):
 
 def calibrate(bench, corner, title, delvto):
     """DC search and whole-circuit transient with the input device at delvto."""
-    bench.session.checked(offset_alter("x1.", delvto))
+    bench.simulator.checked(offset_alter("x1.", delvto))
     dc_code, _, residual_mv, _ = bench.search()
 
     signals = ["v(cal_done)", "v(x1.preset)", "v(x1.xanalog.out)", "v(x1.pg)"]
@@ -64,7 +64,7 @@ def main():
     bench = AnalogBench(corner, "calib")
     pre_mv = bench.settle_run(ZERO_CODE)
     lsb_mv = bench.lsb_mv()
-    base = bench.session.parameter(INPUT_DEVICE.format(top="x1."), "delvto")
+    base = bench.simulator.parameter(INPUT_DEVICE.format(top="x1."), "delvto")
     progress(f"{corner.name}: LSB {lsb_mv:.4f} mV, error at code {ZERO_CODE} {pre_mv:+.4f} mV")
 
     # aim at the middle of the target code; the kit's delvto already holds the corner's shift

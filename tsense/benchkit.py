@@ -5,7 +5,7 @@ from pathlib import Path
 
 from tsense.measure import value_at
 from tsense.search import BITS, ZERO_CODE, sar_search
-from tsense.spice import Session, SimulationError
+from tsense.spice import Simulator, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ["D5", "D4", "D3", "D2", "D1", "D0", "HALF", "CAL", "PRESET", "CMPEN"]
@@ -93,7 +93,7 @@ class AnalogBench:
 
     def __init__(self, corner, title, acquisition=False):
         self.acquisition = acquisition
-        self.session = Session(log_path=corner.folder / f"{title}.ngspice.log")
+        self.simulator = Simulator(log_path=corner.folder / f"{title}.ngspice.log")
         self.reload(corner, title)
 
     def reload(self, corner, title):
@@ -108,12 +108,12 @@ class AnalogBench:
                 end=ACQUIRE_END, end_edge=ACQUIRE_END + 5e-9, reset=RESET_END,
                 reset_edge=RESET_END + 5e-9)
         self.deck.write_text(analog_deck(corner, title, extra))
-        self.session.load(self.deck)
+        self.simulator.load(self.deck)
         self.levels = {name: 0.0 for name in LOGIC}
 
     def set_level(self, name, high):
         self.levels[name] = self.vdd if high else 0.0
-        self.session.alter(f"v{name.lower()}", self.levels[name])
+        self.simulator.alter(f"v{name.lower()}", self.levels[name])
 
     def set_code(self, code, half):
         if not 0 <= code < (1 << BITS):
@@ -123,28 +123,28 @@ class AnalogBench:
         self.set_level("HALF", half)
 
     def run_mode(self, code):
-        self.session.alter("vhold", 0.0)
+        self.simulator.alter("vhold", 0.0)
         for name in ("CAL", "PRESET", "CMPEN"):
             self.set_level(name, False)
         self.set_code(code, half=False)
 
     def hold_mode(self, code, pg_held):
-        self.session.alter("vheld", pg_held)
-        self.session.alter("vhold", 1.0)
+        self.simulator.alter("vheld", pg_held)
+        self.simulator.alter("vhold", 1.0)
         self.set_level("CAL", True)
         self.set_level("CMPEN", True)
         self.set_level("PRESET", False)
         self.set_code(code, half=True)
 
     def op(self):
-        self.session.op()
+        self.simulator.op()
         for name in ("pg", "x1.va", "x1.vb", "vptat", "x1.out"):
             value = self.node(name)
             if not -0.1 <= value <= self.vdd + 0.1:
                 raise SimulationError(f"false operating point: {name} at {value:g} V")
 
     def node(self, name):
-        return self.session.value(name)
+        return self.simulator.value(name)
 
     def residual_mv(self):
         """Closed-loop error voltage V(VB) - V(VA) of the current operating point."""
@@ -183,9 +183,9 @@ class AnalogBench:
         self.run_mode(code)
         self.op()
         settled = self.node("vptat")
-        self.session.checked(f"tran 20n {ACQUIRE_END + 1e-6:g}")
-        time = self.session.vector("time")
-        sampled = value_at(time, self.session.vector("cs"), ACQUIRE_END)
+        self.simulator.checked(f"tran 20n {ACQUIRE_END + 1e-6:g}")
+        time = self.simulator.vector("time")
+        sampled = value_at(time, self.simulator.vector("cs"), ACQUIRE_END)
         return sampled, settled
 
 

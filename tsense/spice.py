@@ -1,4 +1,4 @@
-"""ngspice session"""
+"""ngspice simulator"""
 import ctypes
 import ctypes.util
 import os
@@ -37,7 +37,7 @@ _RECOVERABLE = re.compile(
     r"Dynamic gmin stepping failed|gmin stepping failed)")
 
 
-class Session:
+class Simulator:
     """One ngspice instance holding one circuit, so its mismatch draw is kept."""
 
     def __init__(self, log_path=None):
