@@ -46,6 +46,7 @@ def main():
     print(f"temp_error_c = {error:.4f}")
     print(f"reenable_cal_done_us = {(cal_done_again - SECOND_ENABLE) * 1e6:.3f}")
     print(f"reenable_code = {code_again}")
+    print(f"reenable_code_shift = {code_again - code}")
     print(f"reenable_error_c = {error_again:.4f}")
 
 

@@ -95,9 +95,9 @@ test or run that covers it. Runs named here are benches of
      - high
      - VA and VB are pulled to VSS while EN is low, and the kick watches the
        core current through a small copy of the mirror, not VA.
-     - ``sensor`` enables again 30 us after the reading and prints
-       reenable_cal_done_us, reenable_code and reenable_error_c at every corner,
-       -40 C at ss_cold.
+     - ``sensor`` enables again 30 us after the reading, at every corner
+       (-40 C at ss_cold), and the project rows reenable_error and
+       reenable_code_shift judge the second reading.
    * - SR2
      - Calibration transients without mismatch keep code 100000, so miswired
        DAC bits pass every row.
@@ -105,4 +105,6 @@ test or run that covers it. Runs named here are benches of
      - The calibration bench adds a known offset to the OTA's input device in
        both the DC search and the transient.
      - ``calib`` aims at codes 45, 22 and 51 at tt, ss_cold and ff_hot: every
-       bit is 1 and 0 somewhere, and reversing code[4:0] changes each code.
+       bit is 1 and 0 somewhere, and reversing code[4:0] changes each code
+       (row calibration_code). A second offset a quarter LSB below a code
+       boundary is judged by the project row calibration_boundary.

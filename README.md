@@ -31,10 +31,13 @@ mismatch samples at each corner.
 | Temperature error, whole circuit from power-up, typical | within 3 C | -0.0065 C | tt | met |
 | Temperature error, whole circuit from power-up | within 3 C | -0.449 C | ff_hot | met |
 | CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | met |
+| Temperature error after a 30 us disable (project row) | within 3 C | -0.450 C | ff_hot | met |
+| Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | met |
 | Supply current after calibration | at most 8 uA | 6.32 uA | tt | met |
 | Supply current, stretch | at most 4 uA | 6.32 uA | tt | missed (stretch) |
 | Residual OTA offset, DC search | within 0.5 mV | -0.146 mV | ff_hot sample 20 | met |
 | Calibration transient code less DC code | 0 | 0 | every corner | met |
+| Calibration code less DC code, offset a quarter LSB below a boundary (project row) | 0 | 0 | every corner | met |
 | Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | 2.25 C | ss_cold, -40 C, sample 6 | met |
 | Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | -0.697 C | ff_hot | met |
 | Loop phase margin at -40 and 85 C | at least 55 deg | 60.4 deg | ss_cold, -40 C | met |
