@@ -78,9 +78,9 @@ FSM's d_cosim library and the two netlists that scripts type out (`spice/gen_pta
 | headroom | deck | OTA alone: gain at the run output level and a common-mode sweep | 1 | 4 s |
 
 Each time is `signoff sim signoff/tsense.toml BENCH` over all of the bench's runs, alone on 8 cores,
-on 2026-12-25. In `signoff run` the benches share the cores: in the CI run of a clean clone the
-spec check took 304 s and the planted fault (the comparator's inputs swapped, which must fail the
-offset row) 37 s.
+on 2026-12-25. In `signoff run` the benches share the cores: in the CI run of a clean clone on
+2026-12-25 the spec check took 301 s and the planted fault (the comparator's inputs swapped, which
+must fail the offset row) 24 s.
 
 The documents in `doc/` cover the design review (`doc/design_review.rst`), the design failures met on
 the way (`doc/failures.rst`) and the datasheet (`doc/datasheet.rst`).
