@@ -5,14 +5,18 @@ CONFIG := signoff/tsense.toml
 COSIM := build/sar_fsm_cosim.so
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sim test pytest signoff convert clean
+.PHONY: all netlists layout sim test pytest signoff convert crossings clean
 
-all: netlists $(COSIM)
+all: netlists layout $(COSIM)
 
 # Regenerate the typed-out netlists from their scripts
 netlists:
 	$(PYTHON) spice/gen_ptat_core.py
 	$(PYTHON) spice/gen_dac.py
+
+# Draw ptat_core and ota into build/layout
+layout:
+	$(PYTHON) layout/core.py
 
 # Build the FSM for d_cosim; vlnggen writes into the current folder
 $(COSIM): rtl/sar_fsm_cosim.v rtl/sar_fsm.sv
@@ -29,11 +33,30 @@ sim: all
 convert: all
 	$(PYTHON) -m tsense.fit_convert
 
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# Each corner is run at its own temperature, without mismatch; logs go to build/crossings.
+CROSSING_CORNERS := ss_cold:-40 ss_cold_low_rc:-40 ss_hot_low_rc:85 ff_hot_low_supply:85 \
+	ff_cold_high_rc:-40 ff_hot_high_rc:85
+CROSSING_BENCHES := headroom loop offset temperature calib sensor
+
+crossings: all
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for entry in $(CROSSING_CORNERS); do \
+	  corner=$${entry%%:*}; temp=$${entry##*:}; \
+	  echo "crossing: $$bench at $$corner, $$temp C"; \
+	  signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 --at temp=$$temp \
+	    > build/crossings/$$bench.$$corner.log 2>&1 || echo "  $$bench failed at $$corner"; \
+	  grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
+	done; done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Sign off the whole sensor and each drawn cell
+CONFIGS := $(CONFIG) signoff/ptat_core.toml signoff/ota.toml
+
 signoff: all
-	signoff run $(CONFIG); status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: all pytest signoff

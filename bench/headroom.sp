@@ -22,12 +22,16 @@ ITRIMP TRIMP 0 28n
 ITRIMN TRIMN 0 28n
 
 .control
+set num_threads=1
 * operating point and gain at the run output level
 op
-let pair_margin_mv = 1000*(@m.xdut.xinp.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xinp.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_margin_mv = 1000*(@m.xdut.xtail1.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xtail1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "pair_margin_mv = $&pair_margin_mv"
-echo "tail_margin_mv = $&tail_margin_mv"
+let cm_at_run = v(cm)
+set va_run = "$&cm_at_run"
+* drain-source voltages of the pair and the tail from nets, which the extraction keeps
+let pair_vds_mv = 1000*(v(trimp)-v(xdut.tail))
+let tail_vds_mv = 1000*v(xdut.tail)
+echo "pair_vds_mv = $&pair_vds_mv"
+echo "tail_vds_mv = $&tail_vds_mv"
 ac lin 1 0.1 0.1
 let gain_db = db(mag(v(out)))
 echo "gain_db = $&gain_db"
@@ -51,8 +55,8 @@ foreach cm 0.40 0.42 0.44 0.46 0.48 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66
 end
 
 * take the nearer 60 dB limit from VA
-let below = 0.79 - $cm_lo
-let above = $cm_hi - 0.79
+let below = $va_run - $cm_lo
+let above = $cm_hi - $va_run
 let cm_margin_mv = 1000*above
 if below < above
   let cm_margin_mv = 1000*below

@@ -18,13 +18,14 @@ Rclock CLKS CLK 1k
 Ibias SUP IBIAS 200n
 Rbias SUP IBIAS 500meg
 
-* ADC input: 5 pF reset to 0 V, then 20 us acquisition through a 2 kohm gate, once after
-* power-up and once after the second enable
+* ADC input: 5 pF reset to 0 V, then 20 us acquisition through a gate of 2 kohm at 0.66 V and
+* tt, once after power-up and once after the second enable. The temperature bench prints the
+* gate's resistance at every corner (gate_ohm).
 Vreset RESET 0 PWL(0 {vdd} 378u {vdd} 378.005u 0 780u 0 780.005u {vdd} 803u {vdd} 803.005u 0)
 Vsample SAMPLE 0 PWL(0 0 380u 0 380.005u {vdd} 400u {vdd} 400.005u 0 805u 0 805.005u {vdd} 825u {vdd} 825.005u 0)
 Vsampleb SAMPLEB 0 PWL(0 {vdd} 380u {vdd} 380.005u 0 400u 0 400.005u {vdd} 805u {vdd} 805.005u 0 825u 0 825.005u {vdd})
-XSN VPTAT SAMPLE CS 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP VPTAT SAMPLEB CS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSN VPTAT SAMPLE CS 0 sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XSP VPTAT SAMPLEB CS VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XRN CS RESET 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS CS 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from bench.pgdrift import hold_window, pg_drift  # noqa: E402
 from tsense.convert import temperature  # noqa: E402
 from tsense.measure import average, code_from_levels, first_crossing, value_at  # noqa: E402
 from tsense.waveform import read_columns  # noqa: E402
@@ -13,6 +14,7 @@ ACQUISITION_END = 400e-6
 SECOND_ENABLE = 435e-6
 SECOND_ACQUISITION_END = 825e-6
 CURRENT_WINDOW = 10e-6
+CLOCK_PERIOD = 10e-6
 
 
 def reading(time, columns, vdd, temp, when):
@@ -35,6 +37,12 @@ def main():
     idd = average(time, supply, cal_done + 2e-6, cal_done + 2e-6 + CURRENT_WINDOW)
     code, sampled, error = reading(time, columns, vdd, temp, ACQUISITION_END)
 
+    # follow the held PG from the start of the hold to the last sampling edge
+    start, end = hold_window(time, columns["v(x1.cal)"], columns["v(x1.preset)"], vdd, CLOCK_PERIOD)
+    drift = pg_drift(time, columns["v(x1.pg)"], start, end)
+    print(f"hold from {start * 1e6:.2f} us to the last sampling edge at {end * 1e6:.2f} us",
+          file=sys.stderr)
+
     # read again after a short disable
     cal_done_again = first_crossing(time, columns["v(cal_done)"], vdd / 2, after=SECOND_ENABLE)
     code_again, _, error_again = reading(time, columns, vdd, temp, SECOND_ACQUISITION_END)
@@ -44,6 +52,7 @@ def main():
     print(f"code = {code}")
     print(f"vptat_sampled_v = {sampled:.6f}")
     print(f"temp_error_c = {error:.4f}")
+    print(f"pg_drift_mv = {drift * 1e3:.4f}")
     print(f"reenable_cal_done_us = {(cal_done_again - SECOND_ENABLE) * 1e6:.3f}")
     print(f"reenable_code = {code_again}")
     print(f"reenable_code_shift = {code_again - code}")

@@ -22,6 +22,7 @@ def main():
     figure("residual_mv", residual_mv)
     figure("vptat_v", settled)
     figure("acquisition_error_mv", (sampled - settled) * 1e3)
+    figure("gate_ohm", bench.gate_ohm())
     return 0
 
 

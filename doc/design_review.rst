@@ -108,3 +108,42 @@ test or run that covers it. Runs named here are benches of
        bit is 1 and 0 somewhere, and reversing code[4:0] changes each code
        (row calibration_code). A second offset a quarter LSB below a code
        boundary is judged by the project row calibration_boundary.
+   * - DR10
+     - The preset switch joined OUT to the held PG for a whole cycle while the
+       trial code unbalanced the OTA, so PG crept by 16 to 19 mV over the
+       search and VPTAT sagged to 0.59 V at tt. A preset at the kept code or
+       a separate preset cycle does not help.
+     - high
+     - The preset switch is driven by a one-shot of about 0.2 us fired on the
+       rising edge of PRESET, made in ``calsw`` from a starved inverter (one
+       NB unit into 14 fF) and a NOR. PG now moves by at most 1.4 mV.
+     - ``sensor`` prints pg_drift_mv at every corner (project row
+       held_gate_drift, within 3 mV); ``calib`` prints the largest PG move
+       (project row held_gate_move, at most 3 mV) with calibration_code and
+       calibration_boundary.
+   * - DR14
+     - With one four-device stack a unit in one row, A and B cannot share a
+       centroid. The estimated wire loads sit between blocks, so extraction of
+       the core covers none of them. The stacks' inner nodes carry about 20 fF.
+     - low
+     - The mirror bank is drawn in four rows, one series device of every unit
+       in each row, alternate rows mirrored, a dummy at each end. The wire
+       loads stay in ``tsense_analog`` until the top level is drawn. Inner
+       nodes extract at about 21 fF.
+     - DRC and LVS of ``ptat_core`` (``signoff/ptat_core.toml``, with its row
+       k_ratio); ``loop`` on the extracted core at ss_cold and -40 C (row
+       phase_margin, 59.4 degrees against 60.4 on the schematic).
+   * - CR1
+     - The sensor and temperature benches stated a 2 kohm sampling gate, but
+       the gate measured 0.47 kohm at tt and 0.66 V.
+     - low
+     - The gate is nfet w 1.1 and pfet w 2.2, 1.98 kohm at tt and 0.66 V.
+     - ``temperature`` prints gate_ohm, the resistance of an identical gate
+       held on at the settled VPTAT, in every run.
+   * - CR2
+     - The minimum-size logic inverters and switches in bias, calsw,
+       comparator and startup had only a group label, not a reason for their
+       size.
+     - low
+     - Each device has its reason beside it.
+     - Read in the netlists.

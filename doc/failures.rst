@@ -68,3 +68,71 @@ Conversion fitted at the default tolerance
 The first fit of the VPTAT-to-temperature polynomial left 0.19 C of scatter,
 because the fit ran at ngspice's default reltol of 1e-3 (0.7 mV on VPTAT). It
 now runs at reltol=1e-4, as the benches do, and leaves 0.012 C.
+
+Held PG charged by the preset
+-----------------------------
+
+The mirror gates (PG) crept during the search. At the last trial's sampling
+edge PG had moved 19.1 mV at tt, -16.3 mV at ss_cold and 15.9 mV at ff_hot,
+and VPTAT sagged from 0.666 V to 0.59 V at tt during the hold. It was seen in
+the sensor bench's waveforms and in the calib bench, whose largest PG move
+reached 11 to 15 mV. The FSM raises PRESET for a whole 10 us cycle at each
+trial edge, and the preset switch joined OUT to PG for all of it. The trial
+code unbalances the OTA, which then runs open loop and charges the held PG at
+about 5 nA per LSB. The preset switch is now driven by a one-shot of about
+0.2 us fired on the rising edge of PRESET. A starved inverter (one NB unit of
+100 nA into 14 fF) delays the edge, and a NOR of PRESETB and the squared
+delayed edge makes the pulse. The drift is now 1.4 mV at tt, -0.4 mV at
+ss_cold and 1.1 mV at ff_hot, and the largest calib move is at most 1.3 mV
+(``signoff sim`` of sensor and calib at each corner on the schematic). Most
+of what remains is charge that OUT brings from a rail. The project rows
+held_gate_drift and held_gate_move hold both within 3 mV.
+
+Sampling gate four times too wide
+---------------------------------
+
+The sensor and temperature benches claimed a 2 kohm sampling gate, but their
+transmission gate (nfet w 4, pfet w 8) measured 0.47 kohm at tt and 0.66 V in
+a DC run of the gate alone. It is now nfet w 1.1 and pfet w 2.2, which
+measures 1.98 kohm there. The temperature bench prints the resistance of an
+identical gate held on at the settled VPTAT of every run (gate_ohm), 2.0 kohm
+at tt, 27 C and 2.5 kohm at ss_cold, -40 C. The gate is the bench's, and its
+time constant with 5 pF is 10 ns against the 20 us acquisition, so the
+temperature bench's reading without mismatch moved by under 0.001 C at tt,
+27 C and at ss_cold, -40 C.
+
+Kit pnp cells abutted at their own pitch
+----------------------------------------
+
+The first draw of the 5x5 pnp array placed the kit's fixed cell
+sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 at its 6.7 um size. The collector taps of
+neighbouring cells then stood 0.26 um apart, under the 0.27 um of rule
+difftap.3, and KLayout's deck reported 20 errors and Magic's full rules 640.
+The script now fills the gaps between neighbouring collector taps with tap, so
+the array has one collector grid, and both decks report none.
+
+Input pair too far from a substrate tap
+---------------------------------------
+
+The first draw of the OTA failed Magic's latch-up rule LU.2, because the input
+pair's fingers were more than 15 um from a substrate tap. A p-tap ring now
+surrounds the nmos devices and keeps each one within reach.
+
+OTA gain short of 60 dB when hot at low supply
+----------------------------------------------
+
+The crossings run (``make crossings``, see ``doc/crossings.rst``) gave the
+OTA's gain at its run output level as 56.2 dB at ss, 1.62 V, 85 C with low
+passives and 59.4 dB at ff, 1.62 V, 85 C, and the headroom bench at the same
+levels gave 58.4 dB at ss_cold's process and supply at 85 C. The design asks
+for 60 dB at every corner. At ss, 85 C the output sink (nfet w 0.5, l 16) runs
+at 0.54 V of saturation voltage with 0.74 V across it, so its output
+conductance (17 nS) is three times that of the three pmos copies. On the
+schematic, with the headroom bench at the same levels, the sink and its diode
+were tried at w 1 l 16, w 2 l 16, w 1 l 10, w 0.5 l 12 and w 0.42 l 16. Wider
+devices lowered the gain at every corner (the narrow bin has the lowest output
+conductance), and the best, w 0.5 l 12, gave 58.2 dB at ss with low passives
+while losing 1 dB at tt. The sizes are unchanged, and the shortfall stands in
+``signoff/pending`` (ota_gain_hot). The specification's rows do not see it,
+because the residual offset and the temperature error are measured through the
+closed loop, and they are met at those crossings.

@@ -1,6 +1,8 @@
 * tsense_analog
 * Parent of the analog leaves. Wire loads are estimates for a compact floorplan
-* (0.2 fF/um of metal 1 and 2), placed until the layout is extracted.
+* (0.2 fF/um of metal 1 and 2). Every one sits on a net between blocks, which
+* neither drawn cell (ptat_core, ota) contains, so they stay until the top level
+* is drawn.
 * PG (mirror gates) and PGSW (OTA side of the run and preset switches) are joined
 * in tsense. They are separate ports only so that benches can break the loop there.
 .subckt tsense_analog VDD VSS EN IBIAS VPTAT D5 D4 D3 D2 D1 D0 HALF CAL PRESET CMPEN COMP PG PGSW
@@ -14,7 +16,7 @@ Xstart VDD VSS PG VA VB NB CAL EN startup
 * regulation and calibration
 Xota VDD VSS INP INN OUT NB TRIMP TRIMN ota
 Xdac VDD VSS NB D5 D4 D3 D2 D1 D0 HALF TRIMP TRIMN dac
-Xsw VDD VSS VA VB PGSW OUT INP INN CAL PRESET calsw
+Xsw VDD VSS VA VB PGSW OUT INP INN NB CAL PRESET calsw
 Xcmp VDD VSS OUT PG NB CMPEN COMP comparator
 
 * estimated wire loads

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tsense.measure import average, code_from_levels, first_crossing, value_at
+from tsense.measure import average, code_from_levels, first_crossing, resistance, value_at
 
 
 def ramp(start, stop, points=101):
@@ -75,3 +75,22 @@ def test_level_between_rails_fails():
 def test_garbled_records_fail(time, values):
     with pytest.raises(ValueError):
         value_at(time, values, 0.5)
+
+
+def test_resistance_of_a_known_gate():
+    # 1 mV across 2 kohm carries 0.5 uA; half or double the current reads double or half
+    assert resistance(1e-3, 0.5e-6) == pytest.approx(2000.0)
+    assert resistance(1e-3, 1e-6) == pytest.approx(1000.0)
+    assert resistance(-1e-3, -0.5e-6) == pytest.approx(2000.0)
+
+
+def test_resistance_with_current_against_the_voltage_fails():
+    with pytest.raises(ValueError):
+        resistance(1e-3, -0.5e-6)
+
+
+@pytest.mark.parametrize("voltage, current", [(1e-3, 0.0), (0.0, 1e-6), (float("nan"), 1e-6),
+                                              ("1e-3", 1e-6), (1e-3, None)])
+def test_resistance_of_garbled_readings_fails(voltage, current):
+    with pytest.raises(ValueError):
+        resistance(voltage, current)

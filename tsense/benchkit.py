@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from tsense.measure import value_at
+from tsense.measure import resistance, value_at
 from tsense.search import BITS, ZERO_CODE, sar_search
 from tsense.spice import Simulator, SimulationError
 
@@ -77,15 +77,23 @@ X1 VDD 0 EN IBIAS VPTAT D5 D4 D3 D2 D1 D0 HALF CAL PRESET CMPEN COMP PG PG tsens
 
 
 ACQUISITION = """
-* ADC sampling capacitor, 5 pF, reset to 0 V, read through a 2 kohm gate
+* ADC sampling capacitor, 5 pF, reset to 0 V, read through a gate of 2 kohm at 0.66 V, tt
 Vsample SAMPLE 0 PWL(0 0 {start} 0 {start_edge} {vdd} {end} {vdd} {end_edge} 0)
 Vsampleb SAMPLEB 0 PWL(0 {vdd} {start} {vdd} {start_edge} 0 {end} 0 {end_edge} {vdd})
 Vreset RESET 0 PWL(0 {vdd} {reset} {vdd} {reset_edge} 0)
-XSN VPTAT SAMPLE CS 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP VPTAT SAMPLEB CS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSN VPTAT SAMPLE CS 0 sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XSP VPTAT SAMPLEB CS VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XRN CS RESET 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS CS 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* copy of the gate held on, 1 mV across at the settled VPTAT, to read its resistance
+Vgatein GATEIN 0 0.66
+Vgateout GATEOUT 0 0.659
+XGN GATEIN VDD GATEOUT 0 sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XGP GATEIN 0 GATEOUT VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 """
+
+GATE_PROBE_MV = 1.0
 
 
 class AnalogBench:
@@ -183,10 +191,18 @@ class AnalogBench:
         self.run_mode(code)
         self.op()
         settled = self.node("vptat")
+
+        # hold the gate copy at the settled level so that gate_ohm reads it there
+        self.simulator.alter("vgatein", settled)
+        self.simulator.alter("vgateout", settled - GATE_PROBE_MV * 1e-3)
         self.simulator.checked(f"tran 20n {ACQUIRE_END + 1e-6:g}")
         time = self.simulator.vector("time")
         sampled = value_at(time, self.simulator.vector("cs"), ACQUIRE_END)
         return sampled, settled
+
+    def gate_ohm(self):
+        """Resistance of the sampling gate at the level of the last acquisition."""
+        return resistance(self.node("gatein") - self.node("gateout"), -self.node("vgatein#branch"))
 
 
 def figure(name, value):

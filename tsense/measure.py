@@ -71,3 +71,16 @@ def code_from_levels(levels, vdd):
             raise ValueError(f"bit level {level:.3f} V is between the rails of {vdd:g} V")
         code = code << 1 | bit
     return code
+
+
+def resistance(voltage, current):
+    """Resistance from the voltage across a device and the current into its positive end."""
+    for name, value in (("voltage", voltage), ("current", current)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not a number")
+    if voltage == 0 or current == 0:
+        raise ValueError(f"no resistance from {voltage:g} V and {current:g} A")
+    ohms = voltage / current
+    if ohms < 0:
+        raise ValueError(f"current {current:g} A flows against {voltage:g} V")
+    return ohms

@@ -1,0 +1,501 @@
+# Analog core layout
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_GDS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
+MAGICRC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
+OUTPUT = ROOT / "build/layout"
+UNITS = OUTPUT / "units"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
+}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                      snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via_stack(cell, x, y, bottom, top, along="x"):
+    """Stack vias from met1 or met2 up to met2 or met3 with minimum pads.
+
+    The met1 pad is 0.32 um along `along` and 0.26 um across it, so that it fits
+    between the kit devices' 0.23 um straps, where a square pad would come too close.
+    """
+    if bottom == "met1":
+        across = (0.16, 0.13) if along == "x" else (0.13, 0.16)
+        rect(cell, "met1", x - across[0], y - across[1], x + across[0], y + across[1])
+        square(cell, "via1", x, y, 0.15)
+    square(cell, "met2", x, y, 0.37 if top == "met3" else 0.32)
+    if top == "met3":
+        square(cell, "via2", x, y, 0.2)
+        square(cell, "met3", x, y, 0.4)
+
+
+def label(cell, layer, name, x, y):
+    index = cell.layout().layer(*LAYERS[layer + ".label"])
+    cell.shapes(index).insert(db.DText(name, db.DTrans(snap(x), snap(y))))
+
+
+def place(cell, child, x, y):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+def import_cell(layout, path, source, name):
+    """Copy one cell of a GDS file into layout under a new name.
+
+    Its labels are dropped, because every copy of a kit cell would give its nets the same names.
+    """
+    library = db.Layout()
+    library.read(str(path))
+    cell = layout.create_cell(name)
+    cell.copy_tree(library.cell(source))
+    for index in layout.layer_indexes():
+        for shape in list(cell.shapes(index).each(db.Shapes.STexts)):
+            cell.shapes(index).erase(shape)
+    return cell
+
+
+def unit(layout, name):
+    return import_cell(layout, UNITS / f"{name}.gds", name, name)
+
+
+def make_units():
+    """Generate the kit's devices with Magic into UNITS."""
+    script = ROOT / "layout/devices.tcl"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    written = sum(line.startswith("unit ") for line in result.stdout.splitlines())
+    if result.returncode != 0 or written == 0:
+        raise RuntimeError(f"magic failed on {script}:\n{result.stdout}{result.stderr}")
+    print(f"magic: {written} device units written to {UNITS.relative_to(ROOT)}", flush=True)
+
+
+def tap_strip(cell, x1, y1, x2, y2, kind, contact_from=None):
+    """Draw a 0.41 um substrate (kind p) or well (kind n) tap strapped in met1."""
+    rect(cell, "tap", x1, y1, x2, y2)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(cell, "li", x1, y1, x2, y2)
+    rect(cell, "met1", x1, y1, x2, y2)
+    horizontal = (x2 - x1) > (y2 - y1)
+    start = ((x1 if horizontal else y1) + 0.2) if contact_from is None else contact_from
+    stop = (x2 if horizontal else y2) - 0.2
+    middle = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
+    position = start
+    while position + 0.17 <= stop:
+        x, y = (position + 0.085, middle) if horizontal else (middle, position + 0.085)
+        square(cell, "licon", x, y, 0.17)
+        square(cell, "mcon", x, y, 0.17)
+        position += 1.0
+
+
+def assign_tracks(spans, pitch, gap=1.0):
+    """Give each named span [left, right] a channel track so that spans on one track keep gap apart."""
+    ends = []
+    assigned = {}
+    for name, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if end + gap <= left:
+                ends[index] = right
+                break
+        else:
+            index = len(ends)
+            ends.append(right)
+        assigned[name] = index
+    return {name: -0.25 - index * pitch for name, index in assigned.items()}, len(ends)
+
+
+# ptat_core
+UNIT_ORDER = ["D1", "A", "K1", "B", "K2", "K3", "D2"]
+DRAINS = {"D1": "VDD", "A": "VA", "K1": "VOUT", "B": "VB", "K2": "VOUT", "K3": "VOUT", "D2": "VDD"}
+COLUMN_PITCH = 21.43
+HALF_HEIGHT = 12.92
+SOURCE = (-10.145, 9.0)
+GATE = (0.0, 12.14)
+DRAIN = (10.145, -9.0)
+RING_BAR = (-12.77, -12.54)
+CAP_HALF = (78.055, 13.595)
+CAP_FINGERS = 36
+CAP_FINGER_PITCH = 4.29
+PNP_PITCH = 6.7
+EMITTER = 3.35
+TRACK_PITCH = 1.0
+MARGIN = 1.5
+
+
+def row_order(row):
+    middle = UNIT_ORDER[1:-1] if row % 2 == 0 else UNIT_ORDER[-2:0:-1]
+    return [UNIT_ORDER[0]] + middle + [UNIT_ORDER[-1]]
+
+
+def stub(cell, x, y_from, y_to, width=0.5):
+    rect(cell, "met3", x - width / 2, y_from, x + width / 2, y_to)
+
+
+def draw_ptat_core(layout):
+    mirror = unit(layout, "ptat_mirror_unit")
+    capacitor = unit(layout, "ptat_cap_unit")
+    pnp = import_cell(layout, KIT_GDS, "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40", "ptat_pnp_unit")
+    top = layout.create_cell("ptat_core")
+
+    column_x = [column * COLUMN_PITCH for column in range(len(UNIT_ORDER))]
+    centre_x = column_x[3]
+    left_x = column_x[0] - COLUMN_PITCH / 2 - 2.5
+    right_x = centre_x + CAP_HALF[0] + 2.5
+
+    # place the compensation device on top
+    cap_y = 0.0
+    place(top, capacitor, centre_x, cap_y)
+    cursor = cap_y - CAP_HALF[1] - MARGIN
+
+    # tie the capacitor's fingers and ring to VDD on a second-metal bar
+    strip_x = [centre_x - CAP_HALF[0] + 0.835 + finger * CAP_FINGER_PITCH for finger in range(CAP_FINGERS + 1)]
+    ring_x = [centre_x - CAP_HALF[0] + 0.265, centre_x + CAP_HALF[0] - 0.265]
+    for x in strip_x + ring_x:
+        via_stack(top, x, cap_y, "met1", "met2", along="y")
+    rect(top, "met2", ring_x[0] - 0.3, cap_y - 0.3, right_x + 0.75, cap_y + 0.3)
+
+    # join the capacitor's lower gate contacts on one first-metal bar
+    gate_bar_y = cap_y - 12.82
+    rect(top, "met1", strip_x[0] + 0.28, gate_bar_y - 0.115, strip_x[-1] - 0.28, gate_bar_y + 0.115)
+
+    # top channel: PG above VDD
+    pg_y = {"top": cursor - 0.25}
+    vdd_top_y = cursor - 0.25 - TRACK_PITCH
+    rect(top, "met2", left_x, pg_y["top"] - 0.25, column_x[-1] + 12, pg_y["top"] + 0.25)
+    rect(top, "met2", column_x[0] - 12, vdd_top_y - 0.25, right_x + 0.75, vdd_top_y + 0.25)
+    via_stack(top, right_x, vdd_top_y, "met1", "met2")
+    for finger in range(1, CAP_FINGERS - 1, 5):
+        x = strip_x[finger] + CAP_FINGER_PITCH / 2
+        via_stack(top, x, gate_bar_y, "met1", "met3")
+        stub(top, x, gate_bar_y, pg_y["top"])
+        via_stack(top, x, pg_y["top"], "met2", "met3")
+    cursor -= 2 * TRACK_PITCH + MARGIN
+    print("ptat_core: capacitor placed and tied", flush=True)
+
+    # mirror bank, four rows of one series device each
+    row_y = []
+    for row in range(4):
+        y = cursor - HALF_HEIGHT
+        row_y.append(y)
+        order = row_order(row)
+        for column, name in enumerate(order):
+            place(top, mirror, column_x[column], y)
+        rect(top, "met1", column_x[0] - 10.69, y + RING_BAR[0], right_x + 0.75, y + RING_BAR[1])
+        ring_y = y + sum(RING_BAR) / 2
+
+        # connect gates: dummies to VDD, the rest to PG
+        for column, name in enumerate(order):
+            x = column_x[column] + GATE[0]
+            gate_y = y + GATE[1]
+            via_stack(top, x, gate_y, "met1", "met3")
+            if name.startswith("D"):
+                target = vdd_top_y if row == 0 else row_y[row - 1] + sum(RING_BAR) / 2
+                stub(top, x, gate_y, target)
+                via_stack(top, x, target, "met1" if row else "met2", "met3")
+            else:
+                stub(top, x, gate_y, pg_y["top" if row == 0 else row])
+                via_stack(top, x, pg_y["top" if row == 0 else row], "met2", "met3")
+
+        # connect the first row's sources to VDD
+        if row == 0:
+            for column in range(len(UNIT_ORDER)):
+                x = column_x[column] + SOURCE[0]
+                via_stack(top, x, y + SOURCE[1], "met1", "met3", along="y")
+                stub(top, x, y + SOURCE[1], vdd_top_y)
+                via_stack(top, x, vdd_top_y, "met2", "met3")
+
+        # channel below the row: inner nodes, or the outputs under the last row
+        cursor = y - HALF_HEIGHT - MARGIN
+        spans = {}
+        ends = {}
+        for column, name in enumerate(order):
+            drain_x = column_x[column] + DRAIN[0]
+            if row < 3:
+                source_x = column_x[row_order(row + 1).index(name)] + SOURCE[0]
+                spans[name] = (min(drain_x, source_x), max(drain_x, source_x))
+                ends[name] = [(drain_x, y + DRAIN[1]), (source_x, None)]
+            elif DRAINS[name] != "VDD":
+                net = DRAINS[name]
+                left, right = spans.get(net, (drain_x, drain_x))
+                spans[net] = (min(left, drain_x), max(right, drain_x))
+                ends.setdefault(net, []).append((drain_x, y + DRAIN[1]))
+            else:
+                via_stack(top, drain_x, y + DRAIN[1], "met1", "met3", along="y")
+                stub(top, drain_x, y + DRAIN[1], ring_y)
+                via_stack(top, drain_x, ring_y, "met1", "met3")
+        if row < 3:
+            spans["PG"] = (left_x, column_x[5] + GATE[0])
+        else:
+            spans["VA"] = (min(spans["VA"][0], centre_x), max(spans["VA"][1], centre_x))
+            spans["VB"] = (spans["VB"][0] - 2, spans["VB"][1] + 2)
+        offsets, count = assign_tracks(spans, TRACK_PITCH)
+        track_y = {net: cursor + offset for net, offset in offsets.items()}
+        for net, (left, right) in spans.items():
+            rect(top, "met2", left - 0.3, track_y[net] - 0.25, right + 0.3, track_y[net] + 0.25)
+        if row < 3:
+            pg_y[row + 1] = track_y["PG"]
+        next_top = cursor - count * TRACK_PITCH - MARGIN
+        for net, points in ends.items():
+            for x, end_y in points:
+                if end_y is None:
+                    end_y = next_top - HALF_HEIGHT + SOURCE[1]
+                via_stack(top, x, end_y, "met1", "met3", along="y")
+                stub(top, x, end_y, track_y[net])
+                via_stack(top, x, track_y[net], "met2", "met3")
+        cursor = next_top
+        print(f"ptat_core: mirror row {row + 1} placed, {' '.join(order)}, {count} tracks below", flush=True)
+
+    # tie the rows' rings and the top VDD track on a first-metal spine
+    rect(top, "met1", right_x - 0.75, row_y[-1] + RING_BAR[0], right_x + 0.75, cap_y + 0.3)
+    via_stack(top, right_x, cap_y, "met1", "met2")
+
+    # join the PG tracks on a third-metal spine
+    rect(top, "met3", left_x - 0.4, pg_y[3] - 0.3, left_x + 0.4, pg_y["top"] + 0.3)
+    for y in pg_y.values():
+        via_stack(top, left_x, y, "met2", "met3")
+
+    # pnp array, Q1 in the centre
+    array_x = centre_x - 2.5 * PNP_PITCH
+    array_y = cursor - MARGIN - 5 * PNP_PITCH
+    for column in range(5):
+        for row in range(5):
+            place(top, pnp, array_x + column * PNP_PITCH, array_y + row * PNP_PITCH)
+
+    # merge the collector taps into one grid
+    span = 5 * PNP_PITCH
+    for boundary in range(1, 5):
+        offset = boundary * PNP_PITCH
+        rect(top, "tap", array_x + offset - 0.2, array_y + 0.13, array_x + offset + 0.2, array_y + span - 0.13)
+        rect(top, "tap", array_x + 0.13, array_y + offset - 0.2, array_x + span - 0.13, array_y + offset + 0.2)
+
+    # tie bases and collectors to VSS on a first-metal grid
+    for boundary in range(6):
+        x = array_x + boundary * PNP_PITCH
+        rect(top, "met1", x - 1.4, array_y - 1.6, x + 1.4, array_y + span + 1.6)
+        for row in range(5):
+            base_y = array_y + row * PNP_PITCH
+            for step in range(10):
+                y = base_y + 1.3 + step * 0.45
+                for side in (-1, 1):
+                    if 0 <= (boundary if side > 0 else boundary - 1) < 5:
+                        square(top, "mcon", x + side * 0.3775, y, 0.17)
+                        square(top, "mcon", x + side * 1.125, y, 0.17)
+    rect(top, "met1", array_x - 1.4, array_y - 1.6, array_x + span + 1.4, array_y - 0.3)
+    rect(top, "met1", array_x - 1.4, array_y + span + 0.3, array_x + span + 1.4, array_y + span + 1.6)
+
+    # emitters: Q1 to VA, the ring of Q2 to VE2
+    ve2_x = (array_x - 2.5, array_x + span + 2.5)
+    for row in range(5):
+        y = array_y + row * PNP_PITCH + EMITTER
+        xs = [array_x + column * PNP_PITCH + EMITTER for column in range(5)]
+        for column, x in enumerate(xs):
+            via_stack(top, x, y, "met1", "met3" if (column, row) == (2, 2) else "met2")
+        if row == 2:
+            rect(top, "met2", ve2_x[0], y - 0.3, xs[1] + 0.3, y + 0.3)
+            rect(top, "met2", xs[3] - 0.3, y - 0.3, ve2_x[1], y + 0.3)
+        else:
+            rect(top, "met2", ve2_x[0], y - 0.3, ve2_x[1], y + 0.3)
+        for x in ve2_x:
+            via_stack(top, x, y, "met2", "met3")
+    for x in ve2_x:
+        rect(top, "met3", x - 0.4, array_y + EMITTER - 0.3, x + 0.4, array_y + 4 * PNP_PITCH + EMITTER + 0.3)
+    q1_y = array_y + 2 * PNP_PITCH + EMITTER
+    stub(top, centre_x, q1_y, track_y["VA"])
+    via_stack(top, centre_x, track_y["VA"], "met2", "met3")
+    print("ptat_core: pnp array placed and wired", flush=True)
+
+    # ring the bank in substrate taps, the bottom side on the array's VSS bar
+    left, right = centre_x - CAP_HALF[0] - 2.5, right_x + 2.75
+    bottom, top_edge = array_y + span + 0.95, cap_y + CAP_HALF[1] + 2.5
+    for y in (bottom, top_edge):
+        tap_strip(top, left - 0.205, y - 0.205, right + 0.205, y + 0.205, "p")
+    for x in (left, right):
+        tap_strip(top, x - 0.205, bottom + 0.205, x + 0.205, top_edge - 0.205, "p")
+
+    # label the ports
+    label(top, "met1", "VDD", right_x, row_y[1])
+    label(top, "met1", "VSS", array_x, array_y + span / 2)
+    label(top, "met3", "PG", left_x, pg_y[2])
+    label(top, "met2", "VA", spans["VA"][0], track_y["VA"])
+    label(top, "met2", "VB", spans["VB"][0], track_y["VB"])
+    label(top, "met2", "VOUT", spans["VOUT"][0], track_y["VOUT"])
+    label(top, "met3", "VE2", ve2_x[0], array_y + EMITTER)
+    return top
+
+
+# ota
+PAIR_PITCH = 3.0
+TAIL_PITCH = 5.4
+LOAD_PITCH = 2.4
+SINK_PITCH = 1.8
+
+# Input pair fingers, A on INP and TRIMP, B on INN and TRIMN, D a dummy on VSS
+PAIR_ORDER = "DABBAABBAD"
+
+# Loads and their copies from the bottom up, each side's copies centred on its load,
+# D a dummy on VDD
+LOAD_ORDER = ["D", "SP", "SN", "SP", "LP", "LN", "SN", "SN", "SP", "D"]
+LOAD_NETS = {
+    "SP": ("OUT", "TRIMP"), "SN": ("MIRN", "TRIMN"),
+    "LP": ("TRIMP", "TRIMP"), "LN": ("TRIMN", "TRIMN"),
+}
+
+
+def draw_ota(layout):
+    units = {name: unit(layout, f"ota_{name}_unit") for name in ("pair", "tail", "load", "sink")}
+    cell = layout.create_cell("ota")
+
+    # set out the floorplan
+    rail = (0.3, 0.71)
+    right = 54.2
+    left_tap = 0.3
+    right_tap = 33.0
+    top_tap = 27.0
+    tail_y = 2.1
+    tail_x = [17.5 + TAIL_PITCH * (k - 2) for k in range(5)]
+    pair_y = 15.0
+    pair_x = [4.0 + PAIR_PITCH * i for i in range(10)]
+    active_x = pair_x[1:-1]
+    load_x = 42.0
+    load_y = [6.0 + LOAD_PITCH * k for k in range(10)]
+    sink_x = 45.0
+    sink_y = [1.6, 1.6 + SINK_PITCH]
+    tracks = {"TRIMP": load_x - 5.6, "TRIMN": load_x - 6.4, "OUT": load_x - 7.2, "MIRN": load_x - 8.0}
+    bus = {"INP": pair_y + 10.275, "INN": pair_y + 11.3, "TAIL": 9.0,
+           "TRIMN": load_y[4] + 1.61, "TRIMP": load_y[6] + 1.61}
+
+    # tie the substrate to VSS within 15 um of every NMOS
+    tap_strip(cell, 0.3, rail[0], right, rail[1], "p")
+    tap_strip(cell, left_tap, rail[0], left_tap + 0.41, top_tap + 0.41, "p", contact_from=1.0)
+    tap_strip(cell, left_tap, top_tap, right_tap + 0.41, top_tap + 0.41, "p", contact_from=1.0)
+    tap_strip(cell, right_tap, 4.0, right_tap + 0.41, top_tap + 0.41, "p")
+    label(cell, "met1", "VSS", 10.0, 0.5)
+
+    # draw the input pair with sources left, drains right and gates strapped on top
+    # The units' own nsdm leaves 0.17 um gaps, under the 0.38 um spacing, so one box covers the row.
+    rect(cell, "nsdm", pair_x[0] - 1.415, pair_y - 10.125, pair_x[-1] + 1.415, pair_y + 10.125)
+    for x, side in zip(pair_x, PAIR_ORDER):
+        place(cell, units["pair"], x, pair_y)
+        if side == "D":
+            # tie the dummy's gate, source and drain to the nearer tap
+            rect(cell, "met1", x - 1.26, pair_y - 10.39, x + 1.26, pair_y - 10.16)
+            rect(cell, "met1", x - 1.26, pair_y - 10.39, x - 1.03, pair_y - 10.0)
+            rect(cell, "met1", x + 1.03, pair_y - 10.39, x + 1.26, pair_y - 10.0)
+            if x < active_x[0]:
+                rect(cell, "met1", left_tap + 0.41, pair_y - 0.15, x - 1.03, pair_y + 0.15)
+            else:
+                rect(cell, "met1", x + 1.03, pair_y - 0.15, right_tap, pair_y + 0.15)
+            continue
+        via_stack(cell, x - 1.145, bus["TAIL"], "met1", "met2", along="y")
+        via_stack(cell, x + 1.145, bus["TRIMP" if side == "A" else "TRIMN"], "met1", "met2", along="y")
+        if side == "A":
+            via_stack(cell, x, bus["INP"], "met1", "met2")
+        else:
+            rect(cell, "met1", x - 0.13, pair_y + 10.16, x + 0.13, bus["INN"] + 0.16)
+            via_stack(cell, x, bus["INN"], "met1", "met2", along="y")
+
+    # run the pair's buses in met2
+    for net in ("INP", "INN"):
+        rect(cell, "met2", active_x[0] - 1.0, bus[net] - 0.2, active_x[-1] + 1.0, bus[net] + 0.2)
+        label(cell, "met2", net, active_x[0] - 0.8, bus[net])
+    rect(cell, "met2", 1.1, bus["TAIL"] - 0.2, active_x[-1] - 0.9, bus["TAIL"] + 0.2)
+    for net in ("TRIMP", "TRIMN"):
+        rect(cell, "met2", active_x[0] + 0.9, bus[net] - 0.2, tracks[net] + 0.3, bus[net] + 0.2)
+        via_stack(cell, tracks[net], bus[net], "met2", "met3")
+        label(cell, "met2", net, active_x[0] + 1.145, bus[net])
+
+    # draw the tail with drains on TAIL, gates on NB and sources down to the rail
+    for x in tail_x:
+        place(cell, units["tail"], x, tail_y)
+        via_stack(cell, x - 2.145, tail_y, "met1", "met2", along="y")
+        via_stack(cell, x, tail_y - 0.775, "met1", "met2")
+        rect(cell, "met1", x + 2.03, tail_y - 0.15, x + 2.9, tail_y + 0.15)
+        rect(cell, "met1", x + 2.6, rail[0], x + 2.9, tail_y + 0.15)
+    rect(cell, "met2", 1.1, tail_y - 0.2, tail_x[-1] - 1.9, tail_y + 0.2)
+    rect(cell, "met2", 1.1, tail_y - 0.2, 1.5, bus["TAIL"] + 0.2)
+    rect(cell, "met2", tail_x[0] - 0.3, tail_y - 0.975, tail_x[-1] + 0.3, tail_y - 0.575)
+    label(cell, "met2", "NB", tail_x[0], tail_y - 0.775)
+
+    # draw the lvt loads in one well with drains and gates left, sources right to VDD
+    well_top = load_y[-1] + 1.4
+    rect(cell, "nwell", load_x - 5.2, 4.4, load_x + 6.4, well_top)
+    tap_strip(cell, load_x + 5.59, 4.8, load_x + 6.0, well_top - 0.4, "n")
+    label(cell, "met1", "VDD", load_x + 5.795, 10.0)
+    for y, name in zip(load_y, LOAD_ORDER):
+        place(cell, units["load"], load_x, y)
+        rect(cell, "met1", load_x + 4.53, y - 0.15, load_x + 5.59, y + 0.15)
+        if name == "D":
+            # tie the dummy's drain and gate to VDD
+            rect(cell, "met1", load_x - 4.76, y + 0.5, load_x - 4.53, y + 0.935)
+            rect(cell, "met1", load_x - 4.76, y + 0.705, load_x - 4.48, y + 0.935)
+            rect(cell, "met1", load_x + 4.48, y + 0.705, load_x + 5.59, y + 0.935)
+            continue
+        drain, gate = LOAD_NETS[name]
+        rect(cell, "met1", tracks[drain] - 0.16, y - 0.15, load_x - 4.53, y + 0.15)
+        rect(cell, "met1", tracks[gate] - 0.16, y + 0.705, load_x - 4.48, y + 0.935)
+        via_stack(cell, tracks[drain], y, "met1", "met3")
+        via_stack(cell, tracks[gate], y + 0.82, "met1", "met3")
+
+    # draw the output mirror, XMIRN below XSINK, sources right to the rail
+    for y, drain in zip(sink_y, ("MIRN", "OUT")):
+        place(cell, units["sink"], sink_x, y)
+        rect(cell, "met1", tracks[drain] - 0.16, y - 0.15, sink_x - 8.03, y + 0.15)
+        rect(cell, "met1", tracks["MIRN"] - 0.16, y + 0.41, sink_x - 7.98, y + 0.64)
+        via_stack(cell, tracks[drain], y, "met1", "met3")
+        via_stack(cell, tracks["MIRN"], y + 0.525, "met1", "met3")
+        rect(cell, "met1", sink_x + 8.03, y - 0.15, sink_x + 8.9, y + 0.15)
+        rect(cell, "met1", sink_x + 8.6, rail[0], sink_x + 8.9, y + 0.15)
+
+    # run the vertical tracks in met3 over their stubs
+    spans = {net: [] for net in tracks}
+    for y, name in zip(load_y[1:-1], LOAD_ORDER[1:-1]):
+        drain, gate = LOAD_NETS[name]
+        spans[drain].append(y)
+        spans[gate].append(y + 0.82)
+    for y, drain in zip(sink_y, ("MIRN", "OUT")):
+        spans[drain].append(y)
+        spans["MIRN"].append(y + 0.525)
+    spans["TRIMP"].append(bus["TRIMP"])
+    spans["TRIMN"].append(bus["TRIMN"])
+    for net, x in tracks.items():
+        rect(cell, "met3", x - 0.2, min(spans[net]) - 0.2, x + 0.2, max(spans[net]) + 0.2)
+    label(cell, "met3", "OUT", tracks["OUT"], sink_y[1])
+    print(f"ota: {cell.child_instances()} device units placed", flush=True)
+    return cell
+
+
+def main():
+    make_units()
+    for draw in (draw_ptat_core, draw_ota):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        path = OUTPUT / f"{cell.name}.gds"
+        layout.write(str(path))
+        box = cell.dbbox()
+        print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um written to {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
