@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tsense.loopgain import middlebrook, stability  # noqa: E402
 from tsense.waveform import read_columns  # noqa: E402
 
-DEFAULT = "build/signoff/tsense.sim.loop/spec/loop/ss_cold_temp_-40.0"
+DEFAULT = "build/signoff/tsense/spec/loop/ss_cold_temp_-40"
 
 
 def main():

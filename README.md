@@ -21,66 +21,131 @@ closed with the offset nulled and CAL_DONE rises. No part-specific trim is store
 
 ## Results
 
-Every figure below is from `signoff run signoff/tsense.toml` on 2026-12-25, on the schematic with
-estimated wire loads (no layout is extracted yet). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows with samples use 20 fixed-seed
-mismatch samples at each corner.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which calls `make test`) of
+commit 84d99ac on 2026-12-25, unless the row says otherwise. Corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows with samples use
+20 fixed-seed mismatch samples at each corner. The netlist column says what was simulated:
+"extracted core" is the drawn `ptat_core` and `ota` from their extraction (capacitance only), with
+the other blocks on the schematic and their estimated wire loads, which sit on the nets between
+blocks and stay until the top level is drawn.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Temperature error, whole circuit from power-up, typical | within 3 C | -0.0065 C | tt | met |
-| Temperature error, whole circuit from power-up | within 3 C | -0.449 C | ff_hot | met |
-| CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | met |
-| Temperature error after a 30 us disable (project row) | within 3 C | -0.450 C | ff_hot | met |
-| Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | met |
-| Supply current after calibration | at most 8 uA | 6.32 uA | tt | met |
-| Supply current, stretch | at most 4 uA | 6.32 uA | tt | missed (stretch) |
-| Residual OTA offset, DC search | within 0.5 mV | -0.146 mV | ff_hot sample 20 | met |
-| Calibration transient code less DC code | 0 | 0 | every corner | met |
-| Calibration code less DC code, offset a quarter LSB below a boundary (project row) | 0 | 0 | every corner | met |
-| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | 2.25 C | ss_cold, -40 C, sample 6 | met |
-| Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | -0.697 C | ff_hot | met |
-| Loop phase margin at -40 and 85 C | at least 55 deg | 60.4 deg | ss_cold, -40 C | met |
-| OTA input common-mode margin | at least 0 mV | 310 mV | ss_cold | met |
-| Model against transistors | within 0.5 C | | | not built |
-| Logic bench, reset test and flow | | | | not built |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Temperature error, whole circuit from power-up, typical | within 3 C | -0.010 C | tt | extracted core | met |
+| Temperature error, whole circuit from power-up | within 3 C | -0.452 C | ff_hot | extracted core | met |
+| CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | extracted core | met |
+| Temperature error after a 30 us disable (project row) | within 3 C | -0.452 C | ff_hot | extracted core | met |
+| Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | extracted core | met |
+| PG drift over the search (project row) | within 3 mV | -0.52 to 1.63 mV | tt | extracted core | met |
+| Largest PG move in the calibration transient (project row) | at most 3 mV | 0.67 to 1.16 mV | ss_cold | extracted core | met |
+| Supply current after calibration | at most 8 uA | 6.32 uA | tt | extracted core | met |
+| Supply current, stretch | at most 4 uA | 6.32 uA | tt | extracted core | missed (stretch) |
+| Residual OTA offset, DC search | within 0.5 mV | 0.142 mV | ff_hot sample 19 | extracted core | met |
+| Calibration transient code less DC code | 0 | 0 | every corner | extracted core | met |
+| Calibration code less DC code, offset a quarter LSB below a boundary (project row) | 0 | 0 | every corner | extracted core | met |
+| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | 2.00 C | ss_cold, -40 C, sample 6 | extracted core | met |
+| Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | -0.697 C | ff_hot | extracted core | met |
+| Loop phase margin at -40 and 85 C | at least 55 deg | 59.4 deg | ss_cold, -40 C | extracted core | met |
+| OTA input common-mode margin | at least 0 mV | 310 mV | ss_cold | extracted ota | met |
+| K to A ratio of the drawn mirror bank (`signoff/ptat_core.toml`) | 2.97 to 3.03 | 3.0024 | ss_cold | extracted ptat_core | met |
+| OTA gain at the run output level (`signoff/ota.toml`) | at least 60 dB | 61.2 dB | ff_hot | extracted ota | met |
+| Model against transistors | within 0.5 C | | | | not built |
+| Logic bench, reset test and flow | | | | | not built |
+
+The loop's phase margin at ss_cold and -40 C reads the same from its Bode plot
+(`doc/loop_ss_cold.png`, drawn by `doc/plot_loop.py` from that run's loop bench): the gain crosses
+0 dB at 31.0 kHz, where the phase is -120.6 degrees. On the schematic the same point gave
+60.4 degrees.
 
 The temperature rows use the conversion in `tsense/convert.json`, fitted by `tsense/fit_convert.py`
-at tt without mismatch (the file names its run). `signoff/pending` lists every row and part that is
-not met or not built yet, with its reason; CI prints it after the sign-off.
+at tt without mismatch on the schematic (the file names its run). `signoff/pending` lists every row
+and part that is not met or not built yet, with its reason; CI prints it after the sign-off.
+
+### Mismatch spread, schematic and extraction
+
+The stretch row temp_error_sigma prints the sigma of the untrimmed temperature error over the 20
+samples. The extracted column is from the CI run above. The schematic column is from
+`signoff sim signoff/tsense.toml temperature --schematic` on the same commit's netlists,
+2026-12-25. Both use the same seeds, but the extracted netlist is flat and renumbered, and the OTA's
+input devices are four fingers each. The samples do not match one for one (tt, -40 C, sample 1 reads
+0.41 C on the schematic and -0.19 C on the extraction), so the two sides draw different mismatch for
+the same seed, and a difference between the columns is first a change of sample draws, not of the
+design.
+
+| Corner | Temperature | Sigma, schematic | Sigma, extracted core |
+|---|---|---|---|
+| tt | -40 C | 0.60 C | 0.70 C |
+| tt | 27 C | 0.68 C | 0.79 C |
+| tt | 85 C | 0.66 C | 0.85 C |
+| ss_cold | -40 C | 0.74 C | 0.88 C |
+| ss_cold | 27 C | 0.62 C | 0.79 C |
+| ss_cold | 85 C | 0.65 C | 0.76 C |
+| ff_hot | -40 C | 0.46 C | 0.76 C |
+| ff_hot | 27 C | 0.49 C | 0.63 C |
+| ff_hot | 85 C | 0.62 C | 0.73 C |
+
+The worst single sample is 2.16 C on the schematic and 2.00 C on the extraction, both at ss_cold,
+-40 C, sample 6.
 
 ## Using it
 
-You need the SKY130 kit under `PDK_ROOT`, ngspice 45 with its shared library, Verilator, and the
-project's sign-off tool `signoff`, which judges every row. Only a last line of `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. The Python
-code needs numpy, scipy, pytest and matplotlib.
+You need the SKY130 kit under `PDK_ROOT`, ngspice 45 with its shared library, Verilator, Magic,
+netgen and KLayout's Python module, and the project's sign-off tool `signoff`, which judges every
+row. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on the pending list. The Python code needs numpy, scipy, pytest and matplotlib.
 
 ```
-make sim     # build the FSM for d_cosim and run the whole sensor at tt
-make test    # pytest, then signoff run signoff/tsense.toml, then the pending list
+make sim      # build the FSM for d_cosim and the drawn core, then run the whole sensor at tt
+make layout   # draw ptat_core and ota into build/layout
+make test     # pytest, then signoff run on signoff/tsense.toml, ptat_core.toml and ota.toml,
+              # then the pending list
 ```
 
-`make convert` fits the conversion again after a change to the core, and `make` alone rebuilds the
-FSM's d_cosim library and the two netlists that scripts type out (`spice/gen_ptat_core.py`,
-`spice/gen_dac.py`). The other netlists in `spice/` are hand-written.
+`make` alone rebuilds the FSM's d_cosim library, the drawn core and the two netlists that scripts
+type out (`spice/gen_ptat_core.py`, `spice/gen_dac.py`). The other netlists in `spice/` are
+hand-written. `make convert` fits the conversion again after a change to the core, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
+outside CI (results in `doc/crossings.rst`).
+
+## Layout
+
+`layout/core.py` is one klayout.db script that places the kit's devices and draws the metal between
+them. Magic's own device generator (`layout/devices.tcl`) makes the MOSFET units, and the pnp is the
+kit's fixed cell. The GDS goes to `build/layout` and is never committed.
+
+| Cell | Contents | Size | Wiring capacitance |
+|---|---|---|---|
+| `ptat_core` | 5x5 pnp array with Q1 in the centre; mirror bank in four rows (D A K B K K D, then mirrored), one series device of every unit in each row; PG capacitor on top | 164.5 x 208.0 um | 3.24 pF, 2.3 pF of it the wells to the substrate |
+| `ota` | input pair as A B B A A B B A fingers with a dummy at each end, tail row below, lvt loads and their 1:3 copies interdigitated, output mirror | 54.2 x 28.8 um | 0.17 pF |
+
+Each cell has a configuration of kind analog (`signoff/ptat_core.toml`, `signoff/ota.toml`) that
+requires zero DRC errors in Magic's full rules and the kit's KLayout deck and an LVS match by
+netgen, and holds one row on the cell alone. `signoff/ptat_core.toml` also plants a layout fault
+(one Q2 unit's emitter strap cut short), which LVS catches. The pictures `doc/ptat_core_layout.png`
+and `doc/ota_layout.png` were drawn by `layout/plot.py` (for example
+`python3 layout/plot.py build/layout/ota.gds ota doc/ota_layout.png --width 1000`).
 
 ## Benches
 
-| Bench | Kind | What it runs | Runs in CI | Time |
+| Bench | Kind | What it runs | Runs in CI | Time in CI |
 |---|---|---|---|---|
-| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading | 3 | 45 s |
-| offset | command | six-code DC search as the FSM walks it | 60 | 36 s |
-| calib | command | DC search and the FSM's transient on two known offsets | 3 | 53 s |
-| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 211 s |
-| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 14 s |
-| loop | deck | Middlebrook's double injection at the run switch | 6 | 10 s |
-| headroom | deck | OTA alone: gain at the run output level and a common-mode sweep | 1 | 4 s |
+| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading | 3 | 97 s |
+| offset | command | six-code DC search as the FSM walks it | 60 | 60 s |
+| calib | command | DC search and the FSM's transient on two known offsets | 3 | 105 s |
+| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 326 s |
+| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 11 s |
+| loop | deck | Middlebrook's double injection at the run switch | 6 | 6 s |
+| headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 2 s |
+| mirror_ratio | deck | drawn ptat_core alone: K to A and B to A current ratios | 3 | under 4 s |
+| headroom (ota) | deck | drawn ota alone, as headroom, at each corner's run levels | 3 | under 3 s |
 
-Each time is `signoff sim signoff/tsense.toml BENCH` over all of the bench's runs, alone on 8 cores,
-on 2026-12-25. In `signoff run` the benches share the cores: in the CI run of a clean clone on
-2026-12-25 the spec check took 301 s and the planted fault (the comparator's inputs swapped, which
-must fail the offset row) 24 s.
+Every bench above runs on the extracted core. Each time is the span between the first and last file
+that the bench wrote in the clean-clone CI run of commit 84d99ac on 2026-12-25 (8 cores), where the
+benches share the cores, so the times overlap. In that run the spec check of `signoff/tsense.toml`
+took 394 s, its planted fault (the comparator's inputs swapped, which must fail the offset row)
+32 s, and `signoff/ptat_core.toml` and `signoff/ota.toml` with DRC, LVS, extraction, their rows and
+the layout fault under 30 s together. The whole `.ci/run` took about 8 minutes.
 
 The documents in `doc/` cover the design review (`doc/design_review.rst`), the design failures met on
-the way (`doc/failures.rst`) and the datasheet (`doc/datasheet.rst`).
+the way (`doc/failures.rst`), the crossings (`doc/crossings.rst`) and the datasheet
+(`doc/datasheet.rst`).
