@@ -31,7 +31,7 @@ sim: all
 
 # Fit the VPTAT-to-temperature conversion at the typical corner
 convert: all
-	$(PYTHON) -m tsense.fit_convert
+	$(PYTHON) -m bench.fit_convert
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # Each corner is run at its own temperature, without mismatch; logs go to build/crossings.

@@ -7,10 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench.pgdrift import hold_window, largest_move  # noqa: E402
-from tsense.benchkit import AnalogBench, Corner, figure, progress  # noqa: E402
-from tsense.measure import code_from_levels, first_crossing, value_at  # noqa: E402
-from tsense.search import ZERO_CODE  # noqa: E402
-from tsense.transient import run_deck, sensor_deck  # noqa: E402
+from bench.benchkit import AnalogBench, Corner, figure, progress  # noqa: E402
+from bench.measure import code_from_levels, first_crossing, value_at  # noqa: E402
+from bench.search import ZERO_CODE  # noqa: E402
+from bench.transient import run_deck, sensor_deck  # noqa: E402
 
 # Codes that the injected offsets aim at by process, in the middle of the code. Across the
 # corners every bit is both 1 and 0, and reversing code[4:0] changes each of them.

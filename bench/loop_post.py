@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tsense.loopgain import middlebrook, stability  # noqa: E402
-from tsense.waveform import read_columns  # noqa: E402
+from bench.loopgain import middlebrook, stability  # noqa: E402
+from bench.waveform import read_columns  # noqa: E402
 
 # hand values of the lecture's GB: EE 435 Lecture 11, current-mirror op amps
 MIRROR_GAIN = 3

@@ -1,5 +1,5 @@
 """Movement of the held mirror gates during the search"""
-from tsense.measure import first_crossing, value_at
+from bench.measure import first_crossing, value_at
 
 TRIALS = 6
 SAMPLE_DELAY_CYCLES = 2

@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench.pgdrift import hold_window, pg_drift  # noqa: E402
 from tsense.convert import temperature  # noqa: E402
-from tsense.measure import average, code_from_levels, first_crossing, value_at  # noqa: E402
-from tsense.waveform import read_columns  # noqa: E402
+from bench.measure import average, code_from_levels, first_crossing, value_at  # noqa: E402
+from bench.waveform import read_columns  # noqa: E402
 
 ACQUISITION_END = 400e-6
 SECOND_ENABLE = 435e-6

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tsense.benchkit import AnalogBench, Corner, figure, progress  # noqa: E402
+from bench.benchkit import AnalogBench, Corner, figure, progress  # noqa: E402
 from tsense.convert import temperature  # noqa: E402
 
 

@@ -10,8 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench.pgdrift import hold_window, pg_drift  # noqa: E402
-from tsense.measure import value_at  # noqa: E402
-from tsense.waveform import read_columns  # noqa: E402
+from bench.measure import value_at  # noqa: E402
+from bench.waveform import read_columns  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 RUNS = "build/signoff/tsense/spec/sensor"

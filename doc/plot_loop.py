@@ -11,8 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tsense.loopgain import middlebrook, stability  # noqa: E402
-from tsense.waveform import read_columns  # noqa: E402
+from bench.loopgain import middlebrook, stability  # noqa: E402
+from bench.waveform import read_columns  # noqa: E402
 
 DEFAULT = "build/signoff/tsense/spec/loop/ss_cold_temp_-40"
 

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tsense.waveform import read_columns  # noqa: E402
+from bench.waveform import read_columns  # noqa: E402
 
 DEFAULT = "build/signoff/tsense/spec/sensor/tt/sensor.txt"
 

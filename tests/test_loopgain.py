@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from tsense.loopgain import middlebrook, stability
+from bench.loopgain import middlebrook, stability
 
 
 def frequencies():

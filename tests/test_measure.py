@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tsense.measure import average, code_from_levels, first_crossing, resistance, value_at
+from bench.measure import average, code_from_levels, first_crossing, resistance, value_at
 
 
 def ramp(start, stop, points=101):

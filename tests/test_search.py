@@ -1,6 +1,6 @@
 import pytest
 
-from tsense.search import ZERO_CODE, nearest_code, sar_search
+from bench.search import ZERO_CODE, nearest_code, sar_search
 
 
 def ideal_comparator(offset_lsb):

@@ -1,6 +1,6 @@
 import pytest
 
-from tsense.spice import Simulator, SimulationError
+from bench.simulator import Simulator, SimulationError
 
 DIVIDER = """divider
 V1 a 0 2

@@ -1,6 +1,6 @@
 import pytest
 
-from tsense.waveform import read_columns
+from bench.waveform import read_columns
 
 
 def test_reads_named_columns(tmp_path):

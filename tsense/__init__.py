@@ -1,1 +1,1 @@
-"""cairn-thermo temperature sensor: conversion, calibration search and bench helpers."""
+"""cairn-thermo temperature sensor: VPTAT to temperature conversion."""

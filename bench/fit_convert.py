@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from tsense.benchkit import ROOT, AnalogBench, Corner, progress
+from bench.benchkit import ROOT, AnalogBench, Corner, progress
 from tsense.convert import TABLE
 
 LEAVES = ["ptat_core", "ptat_res", "ota", "dac", "comparator", "startup", "bias", "calsw"]
@@ -66,10 +66,10 @@ def main():
         "coefficients": [float(c) for c in coefficients],
         "vptat_range": [float(volts.min()), float(volts.max())],
         "fit_residual_c": worst,
-        "run": (f"python3 -m tsense.fit_convert on {datetime.date.today().isoformat()}: "
+        "run": (f"python3 -m bench.fit_convert on {datetime.date.today().isoformat()}: "
                 f"{ngspice_version()}, schematic, tt, {VDD} V, {OPTIONS}, no mismatch, DC search at each of "
                 f"{TEMPERATURES[0]} to {TEMPERATURES[-1]} C by 5 C, polynomial of order {ORDER}"),
-        "generator": "tsense/fit_convert.py; do not edit by hand",
+        "generator": "bench/fit_convert.py; do not edit by hand",
     }
     TABLE.write_text(json.dumps(table, indent=2) + "\n")
     progress(f"wrote {TABLE}, worst fit residual {worst:.4f} C")

@@ -4,9 +4,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from tsense.benchkit import ROOT, progress
-from tsense.spice import SimulationError
-from tsense.waveform import read_columns
+from bench.benchkit import ROOT, progress
+from bench.simulator import SimulationError
+from bench.waveform import read_columns
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
 FAILURES = re.compile(r"(failed to load simulation binary|Error|error:|doAnalyses|"

@@ -3,9 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-from tsense.measure import resistance, value_at
-from tsense.search import BITS, ZERO_CODE, sar_search
-from tsense.spice import Simulator, SimulationError
+from bench.measure import resistance, value_at
+from bench.search import BITS, ZERO_CODE, sar_search
+from bench.simulator import Simulator, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ["D5", "D4", "D3", "D2", "D1", "D0", "HALF", "CAL", "PRESET", "CMPEN"]
