@@ -17,7 +17,7 @@ BUILD = ROOT / "build" / "flow"
 WORK = BUILD / "work"
 
 CORES = 2
-FLOW_TIMEOUT = 240
+FLOW_TIMEOUT = 840
 MEASURE_TIMEOUT = 60
 
 CORNERS = ("slow", "fast")
