@@ -147,3 +147,46 @@ test or run that covers it. Runs named here are benches of
      - low
      - Each device has its reason beside it.
      - Read in the netlists.
+   * - DR11
+     - A model that measures the pnp area ratio, the K ratio and R2/R1 through
+       the blocks follows a netlist with one Q2 unit open (23 units, readings
+       3 to 5 C low), so agreement stays near zero and the slip is not caught.
+     - high
+     - The model bench simulates unit devices only (a pnp unit against
+       emitter current, a four-device mirror unit, a resistor unit, the OTA
+       with its DAC and bias) and keeps 24, K = 3 and 8/3 as its own
+       constants. The unit draws give only the spread.
+     - ``model`` at every corner (row model_agreement at tt). The planted
+       fault ``tests/faults/model_q2_unit_open.patch`` leaves one Q2 emitter
+       off VE2 in layout and schematic alike. On a patched copy the
+       transistors read -3.2, -4.0 and -4.8 C and agreement_c is 4.80 C.
+   * - DR12
+     - At typical without mismatch the conversion was fitted on the same
+       circuit, so the transistor error is at most 0.03 C. A model with a
+       zero residual would be off by up to half an LSB, 0.51 C at 85 C.
+     - medium
+     - The model takes the OTA's loop error at code 100000, the LSB and the
+       half cell's step from a run of the OTA, DAC and bias, and replays the
+       FSM's six trials on them. At tt it holds code 32 with a residual of
+       -0.048 to -0.052 mV, against -0.049 to -0.051 mV on the transistors.
+       Its 200-sample sigma is printed and gates nothing.
+     - ``model`` prints model_error and transistor_error at -40, 27 and 85 C,
+       agreement_c and sigma_untrimmed at each temperature. The search replay
+       has pytest cases in ``tests/test_model.py``.
+   * - DR13
+     - The kit ties the pnp's XTI to its saturation-current draw (0.95 times
+       at 27 C, 1.83 times at 85 C), and each enable runs its own search, so
+       a one-point trim at 27 C leaves about 1.4 C at three sigma, not 0.2 C.
+       A 25 kHz noise band from the 20 us acquisition cuts into the loop's
+       band.
+     - medium
+     - The model keeps the model card's tie (XTI of 5 about 30 C). It draws
+       the OTA offset at each temperature and 22 uV rms of loop-error noise
+       afresh at each enable's search. The stretch row stays unmet at about
+       1.45 C. Resolution comes from .noise of the closed loop with the
+       sampling switch and the 5 pF in the deck, with 4kT/R noise added
+       across R1 and R2 because the poly body is nearly silent in ngspice,
+       and is labelled an estimate.
+     - ``model`` (stretch row one_point_trim; resolution_c; each term's sigma
+       at 85 C beside the budget). ngspice draws the XTI term apart from IS,
+       so the transistor benches do not show the tie.
