@@ -1,47 +1,28 @@
 cairn-thermo datasheet
 ======================
 
-cairn-thermo delivers a PTAT voltage to the MCU's ADC and nulls its own amplifier offset at
-every enable. You enable it before each reading, wait for CAL_DONE, and sample VPTAT.
+cairn-thermo is a temperature sensor for a SKY130 microcontroller that delivers a PTAT voltage,
+VPTAT, to the MCU's own ADC. A 1:24 pair of substrate pnp transistors develops VT ln 24, a
+current-mirror OTA forces it across R1, and a matched pmos mirror copies the current three times
+into R2, so VPTAT = 8 VT ln 24, about 2.2 mV/K. The OTA's offset would otherwise be the largest
+error, so the sensor nulls it at every enable: a 6-bit current DAC in the OTA's loads is searched
+while the mirror gates hold the loop's own operating point, and the code is then held. No factory
+trim is stored, and one conversion from VPTAT to temperature serves every part.
 
-Operation
----------
+Using the sensor
+----------------
 
-A calibration runs after every rising edge of EN, counted in CLK cycles.
+1. Supply VDD (1.62 to 1.98 V), a 100 kHz CLK and a 200 nA IBIAS, with EN low while VDD ramps.
+2. Raise EN. The sensor starts, calibrates and raises CAL_DONE 36 CLK cycles later (360 us).
+3. After CAL_DONE, reset your 5 pF sampling capacitor to 0 V and connect it to VPTAT for 20 us.
+4. Convert the reading with ``tsense.convert.temperature`` (``tsense/convert.py``, constants in
+   ``tsense/convert.json``).
+5. Lower EN to stop the sensor. It then draws only leakage, and the next rising edge of EN
+   calibrates again.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Phase
-     - Cycles
-     - What happens
-   * - Off
-     - EN low
-     - The FSM is cleared, PG is at VDD, VA and VB are at VSS, every branch is off, CAL_DONE is low.
-   * - Start
-     - 6
-     - EN is synchronised. The start-up circuit pulls PG down until the core carries about 350 nA,
-       and the loop settles closed.
-   * - Search
-     - 24
-     - PG holds its own value, the OTA inputs are shorted at VA and the comparator is on. Six bits,
-       MSB first, four cycles each: the trial code, half an LSB below the code, is applied and OUT
-       is preset to PG for about 0.2 us at the same edge; the comparator is sampled two cycles
-       after the trial; the bit is kept unless OUT rose above PG. PG moves by at most 1.6 mV over
-       the search.
-   * - Release
-     - 6
-     - The comparator is off, the OTA inputs return to VB and VA, and OUT drives PG again.
-   * - Done
-     - until EN falls
-     - CAL_DONE is high and the code is held.
-
-EN to CAL_DONE is 36 cycles (360 us at 100 kHz). With EN at the end of a 10 us supply ramp, the
-sensor bench sees CAL_DONE at 362 us at every corner. Sample VPTAT after CAL_DONE: the bench resets
-the 5 pF capacitor to 0 V and reads it for 20 us through a gate of 2.0 kohm at tt and 27 C (2.5 kohm
-at ss_cold and -40 C), and the sample then lies within 0.1 mV of the settled VPTAT (temperature
-bench, acquisition_error_mv and gate_ohm). VPTAT's own output resistance, about 300 kohm, sets the
-settling, so a gate of up to about 20 kohm costs nothing.
+The sampling gate in the benches is 2.0 kohm at tt and 27 C. VPTAT's own output resistance, about
+300 kohm, sets the settling of the 5 pF, so any gate up to about 20 kohm gives the same reading
+(crossings run, ``doc/crossings.rst``).
 
 Ports
 -----
@@ -76,66 +57,218 @@ Ports
      - Bias reference, counted in the supply current
    * - VPTAT
      - output
-     - 0.52 to 0.79 V
-     - PTAT voltage, 2.2 mV/K, for a 5 pF sampling capacitor
+     - 0.52 V at -40 C, 0.66 V at 27 C, 0.79 V at 85 C
+     - PTAT voltage for a 5 pF sampling capacitor
    * - CAL_DONE
      - output
      - CMOS
      - High once the code is held and the loop has settled
 
-Characteristics
----------------
+Operating sequence
+------------------
 
-All figures are from ``signoff run signoff/tsense.toml`` in the clean-clone CI run of commit
-84d99ac on 2026-12-25, with the drawn ptat_core and ota extracted and the other blocks on the
-schematic with estimated wire loads. Temperature errors use the single conversion in
-``tsense/convert.json``.
+A calibration runs after every rising edge of EN, counted in CLK cycles.
 
 .. list-table::
    :header-rows: 1
 
+   * - Phase
+     - Cycles
+     - What happens
+   * - Off
+     - EN low
+     - The FSM is cleared, PG is at VDD, VA and VB are at VSS, every branch is off, CAL_DONE is low.
+   * - Start
+     - 6
+     - EN is synchronised. The start-up circuit pulls PG down until the core carries about 350 nA,
+       and the loop settles closed.
+   * - Search
+     - 24
+     - PG holds its own value, the OTA inputs are shorted at VA and the comparator is on. Six bits,
+       MSB first, four cycles each: the trial code, half an LSB below the code, is applied and OUT
+       is preset to PG for about 0.2 us at the same edge. The comparator is sampled two cycles
+       after the trial, and the bit is kept unless OUT rose above PG.
+   * - Release
+     - 6
+     - The comparator is off, the OTA inputs return to VB and VA, and OUT drives PG again.
+   * - Done
+     - until EN falls
+     - CAL_DONE is high and the code is held.
+
+EN to CAL_DONE is 36 cycles (360 us at 100 kHz). With EN at the end of a 10 us supply ramp, CAL_DONE
+comes at 362 us at every corner. The held gate voltage PG moves by at most 1.6 mV over the search,
+because the preset joins OUT to PG for only about 0.2 us at each trial edge.
+
+.. image:: calibration_tt.png
+
+The figure above shows one calibration at tt with an offset aimed at code 45: OUT swings to either
+side of the held PG at each trial, and the code settles bit by bit (``doc/plot_calibration.py``).
+
+Characteristics
+---------------
+
+Every figure in this table is from the clean-clone CI run of commit 9f01037 on 2026-12-25 (``bash
+.ci/run``, which runs ``signoff run`` on ``signoff/tsense.toml``, ``signoff/ptat_core.toml`` and
+``signoff/ota.toml``), and every row there passed. The source column says what was simulated:
+"extracted" is the drawn ptat_core and ota from their capacitance-only extraction, with the other
+analog blocks on the schematic and their estimated wire loads. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and rows with
+mismatch use 20 fixed-seed samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 10 18 12
+
    * - Parameter
      - Condition
+     - Limit
      - Value
+     - Source
    * - Temperature error, untrimmed
-     - -40, 27 and 85 C, three corners, 20 mismatch samples each
+     - -40, 27 and 85 C, three corners, 20 samples each
+     - within 3 C
      - -1.55 to 2.00 C
+     - extracted
    * - Temperature error, whole circuit from power-up
      - tt, ss_cold, ff_hot, no mismatch
+     - within 3 C
      - -0.45 to 0.31 C
+     - extracted
+   * - Temperature error after a 30 us disable
+     - three corners
+     - within 3 C
+     - -0.45 to 0.31 C
+     - extracted
+   * - Indicated-temperature shift, 1.62 to 1.98 V
+     - 27 C, three corners
+     - within 1.5 C
+     - -0.70 to 0.29 C
+     - extracted
    * - Residual offset after calibration
      - three corners, 20 samples each
+     - within 0.5 mV
      - -0.137 to 0.142 mV
-   * - Supply-voltage shift of the reading
-     - 1.62 to 1.98 V at 27 C
-     - -0.70 to 0.29 C
+     - extracted
+   * - Calibration code, transient less DC search
+     - three corners, an offset mid-code and one a quarter LSB below a boundary
+     - 0
+     - 0
+     - extracted
+   * - Held PG drift over the search
+     - three corners
+     - within 3 mV
+     - -0.52 to 1.63 mV
+     - extracted
+   * - CAL_DONE after the start of a 10 us supply ramp
+     - three corners
+     - at most 400 us
+     - 362.0 us
+     - extracted
    * - Supply current after calibration, IBIAS included
      - tt, 1.8 V, 27 C
+     - at most 8 uA (stretch 4 uA)
      - 6.32 uA
+     - extracted
    * - Loop phase margin
      - -40 and 85 C, three corners
+     - at least 55 degrees
      - 59.4 to 85.0 degrees
-   * - OTA input common-mode margin
+     - extracted
+   * - OTA input common-mode margin for 60 dB
      - ss, 1.62 V, -40 C
+     - at least 0 mV
      - 310 mV
-   * - EN to CAL_DONE
-     - every corner
-     - 36 cycles
+     - extracted ota
+   * - Model less transistors, temperature error
+     - tt, no mismatch, -40, 27 and 85 C
+     - within 0.5 C
+     - 0.008 C
+     - model and extracted
+   * - Temperature error after a one-point trim at 27 C, three sigma
+     - 200 model samples, each corner
+     - at most 1 C (stretch)
+     - 1.45 to 1.48 C, not met
+     - model
+   * - Resolution, rms
+     - tt, 5 pF and the sampling gate, 1 Hz to 100 MHz
+     - none
+     - 0.11 C (estimate from .noise)
+     - model's noise run
+   * - Logic bench failures and unknown outputs after reset
+     - RTL, 896 offsets, 44 early EN drops
+     - 0 and 0
+     - 0 and 0
+     - RTL
+   * - Setup and hold slack of the routed FSM, 5 % derate
+     - slow and fast corners, 100 kHz
+     - at least 0 ns
+     - 4.31 ns and 0.160 ns
+     - routed block
+   * - Routing, DRC and antenna violations of the routed FSM
+     - sky130hd, stock flow
+     - 0
+     - 0
+     - routed block
+
+The temperature error over the 20 mismatch samples at each corner and temperature, and VPTAT itself,
+are plotted below from the same run (``doc/plot_results.py``).
+
+.. image:: temp_error.png
+
+.. image:: vptat_corners.png
+
+Stability
+---------
+
+The loop is the OTA driving the mirror gates, with the core's VB and VA as its inputs. Its slowest
+point is ss_cold at -40 C, where the loop crosses unity at 31.0 kHz with 59.4 degrees of margin
+(``doc/plot_loop.py``, same run). Hot, the margin is 83 to 85 degrees with the unity-gain frequency
+above 15 kHz, which the release needs to settle.
+
+.. image:: loop_ss_cold.png
+
+Whole circuit
+-------------
 
 The figure below shows the whole circuit at tt from the start of the supply ramp: the kick and the
-loop settling, PG held through the search while OUT moves to either side of it at each trial, the
-code converging, the release, CAL_DONE and the first reading; then EN low for 30 us and the same
-sequence again. It was drawn by ``doc/plot_sensor.py`` from the sensor bench's waveforms at tt in
-the CI run named above.
+loop settling, PG held through the search, the code converging, the release, CAL_DONE and the first
+reading; then EN low for 30 us and the same sequence again (``doc/plot_sensor.py``, same run).
 
 .. image:: sensor_tt.png
 
-The held gate voltage moves by at most 1.6 mV over the search at every corner, because the preset
-joins OUT to PG for only about 0.2 us at each trial edge (``doc/plot_held_gate.py``, same run).
-
 .. image:: held_gate.png
 
-The loop's gain and phase at the slowest point, ss_cold and -40 C, cross unity at 31.0 kHz with
-59.4 degrees of margin (``doc/plot_loop.py``, same run).
+Drawn core
+----------
 
-.. image:: loop_ss_cold.png
+The pnp array and the mirror bank (``ptat_core``, 164.5 x 208.0 um) and the OTA (``ota``,
+54.2 x 28.8 um) are drawn by ``layout/core.py``. Both pass Magic's full DRC rules and the kit's
+KLayout deck with zero errors and match their schematics in netgen. The mirror bank puts one series
+device of every unit in each of four rows, alternate rows mirrored, so the A, B and K units share
+one centroid, and the OTA's input pair is drawn as A B B A A B B A fingers.
+
+.. image:: ptat_core_layout.png
+
+.. image:: ota_layout.png
+
+The FSM goes through the kit's stock OpenROAD flow on sky130hd: 120 logic cells in a 60 x 60 um
+block.
+
+.. image:: sar_fsm_routed.png
+
+Limitations
+-----------
+
+Note the following before you design the sensor in:
+
+- The OTA's gain at its run output level falls to 56 to 59 dB at 85 C and 1.62 V, below the 60 dB
+  that the design aims at. The residual offset and the temperature error are measured through the
+  closed loop and are met there (``doc/crossings.rst``).
+- The supply current reaches 7.9 uA at ff, 85 C, close to the 8 uA that the specification gives at
+  tt only.
+- The one-point trim is not a way to reach 1 C. The model gives about 1.45 C at three sigma after a
+  trim at 27 C, because each enable's residual offset is new and the trim removes the pnp's
+  saturation-current error at 27 C only.
+- The resolution is an estimate from .noise of the closed loop, because ngspice has no periodic
+  noise analysis, and ngspice's poly resistors make almost no noise, so their thermal noise was
+  added in the noise deck.

@@ -22,19 +22,19 @@ closed with the offset nulled and CAL_DONE rises. No part-specific trim is store
 ## Results
 
 Every figure below is from the clean-clone CI run (`bash .ci/run`, which calls `make test`) of
-commit 84d99ac on 2026-12-25, unless the row says otherwise. Corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows with samples use
-20 fixed-seed mismatch samples at each corner. The netlist column says what was simulated:
-"extracted core" is the drawn `ptat_core` and `ota` from their extraction (capacitance only), with
-the other blocks on the schematic and their estimated wire loads, which sit on the nets between
-blocks and stay until the top level is drawn.
+commit 9f01037 on 2026-12-25, in which `signoff run` gave SIGNOFF PASS on all three configurations.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+85 C, low R and C). Rows with samples use 20 fixed-seed mismatch samples at each corner. The source
+column says what was simulated: "extracted core" is the drawn `ptat_core` and `ota` from their
+extraction (capacitance only), with the other blocks on the schematic and their estimated wire
+loads, which sit on the nets between blocks and stay until the top level is drawn.
 
-| Row | Limit | Worst | Where | Netlist | Status |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Temperature error, whole circuit from power-up, typical | within 3 C | -0.010 C | tt | extracted core | met |
-| Temperature error, whole circuit from power-up | within 3 C | -0.452 C | ff_hot | extracted core | met |
+| Temperature error, whole circuit from power-up | within 3 C | -0.453 C | ff_hot | extracted core | met |
 | CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | extracted core | met |
-| Temperature error after a 30 us disable (project row) | within 3 C | -0.452 C | ff_hot | extracted core | met |
+| Temperature error after a 30 us disable (project row) | within 3 C | -0.453 C | ff_hot | extracted core | met |
 | Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | extracted core | met |
 | PG drift over the search (project row) | within 3 mV | -0.52 to 1.63 mV | tt | extracted core | met |
 | Largest PG move in the calibration transient (project row) | at most 3 mV | 0.67 to 1.16 mV | ss_cold | extracted core | met |
@@ -47,52 +47,123 @@ blocks and stay until the top level is drawn.
 | Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | -0.697 C | ff_hot | extracted core | met |
 | Loop phase margin at -40 and 85 C | at least 55 deg | 59.4 deg | ss_cold, -40 C | extracted core | met |
 | OTA input common-mode margin | at least 0 mV | 310 mV | ss_cold | extracted ota | met |
+| Model less transistors, temperature error at typical | within 0.5 C | 0.008 C | tt | model and extracted core | met |
+| Temperature error after a one-point trim at 27 C, three sigma | at most 1 C | 1.48 C | ff_hot | model | missed (stretch) |
+| Failures in the logic bench | 0 | 0 | RTL | RTL in Verilator | met |
+| Unknown outputs after reset | 0 | 0 | RTL | RTL in Icarus | met |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 4.31 ns | slow | routed FSM | met |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.160 ns | fast | routed FSM | met |
+| Routing, DRC and antenna violations | 0 | 0 | | routed FSM | met |
 | K to A ratio of the drawn mirror bank (`signoff/ptat_core.toml`) | 2.97 to 3.03 | 3.0024 | ss_cold | extracted ptat_core | met |
 | OTA gain at the run output level (`signoff/ota.toml`) | at least 60 dB | 61.2 dB | ff_hot | extracted ota | met |
-| Model against transistors | within 0.5 C | | | | not built |
-| Logic bench, reset test and flow | | | | | not built |
 
 The loop's phase margin at ss_cold and -40 C reads the same from its Bode plot
 (`doc/loop_ss_cold.png`, drawn by `doc/plot_loop.py` from that run's loop bench): the gain crosses
 0 dB at 31.0 kHz, where the phase is -120.6 degrees. On the schematic the same point gave
 60.4 degrees.
 
-The temperature rows use the conversion in `tsense/convert.json`, fitted by `tsense/fit_convert.py`
-at tt without mismatch on the schematic (the file names its run). `signoff/pending` lists every row
-and part that is not met or not built yet, with its reason; CI prints it after the sign-off.
+The temperature rows use the conversion in `tsense/convert.json`, fitted by `bench/fit_convert.py`
+at tt without mismatch on the schematic (the file names its run). `signoff/pending` lists every
+figure that is still short of its aim, with its reason; CI prints it after the sign-off.
 
-### Mismatch spread, schematic and extraction
+### Mismatch spread, schematic, extraction and model
 
 The stretch row temp_error_sigma prints the sigma of the untrimmed temperature error over the 20
-samples. The extracted column is from the CI run above. The schematic column is from
-`signoff sim signoff/tsense.toml temperature --schematic` on the same commit's netlists,
-2026-12-25. Both use the same seeds, but the extracted netlist is flat and renumbered, and the OTA's
-input devices are four fingers each. The samples do not match one for one (tt, -40 C, sample 1 reads
-0.41 C on the schematic and -0.19 C on the extraction), so the two sides draw different mismatch for
-the same seed, and a difference between the columns is first a change of sample draws, not of the
-design.
+samples. The extracted column is from the CI run above, the schematic column from
+`signoff sim signoff/tsense.toml temperature --schematic` on the same commit, and the model column
+is the model bench's sigma over its own 200 samples at the same corner (`sigma_untrimmed_*_c`).
+Both circuit columns use the same seeds, but the extracted netlist is flat and renumbered, and the
+OTA's input devices are four fingers each. The samples do not match one for one (tt, -40 C,
+sample 1 reads 0.41 C on the schematic and -0.19 C on the extraction), so the two sides draw
+different mismatch for the same seed, and a difference between them is first a change of sample
+draws, not of the design.
 
-| Corner | Temperature | Sigma, schematic | Sigma, extracted core |
-|---|---|---|---|
-| tt | -40 C | 0.60 C | 0.70 C |
-| tt | 27 C | 0.68 C | 0.79 C |
-| tt | 85 C | 0.66 C | 0.85 C |
-| ss_cold | -40 C | 0.74 C | 0.88 C |
-| ss_cold | 27 C | 0.62 C | 0.79 C |
-| ss_cold | 85 C | 0.65 C | 0.76 C |
-| ff_hot | -40 C | 0.46 C | 0.76 C |
-| ff_hot | 27 C | 0.49 C | 0.63 C |
-| ff_hot | 85 C | 0.62 C | 0.73 C |
+| Corner | Temperature | Schematic, 20 samples | Extracted core, 20 samples | Model, 200 samples |
+|---|---|---|---|---|
+| tt | -40 C | 0.60 C | 0.70 C | 0.66 C |
+| tt | 27 C | 0.68 C | 0.79 C | 0.67 C |
+| tt | 85 C | 0.66 C | 0.85 C | 0.75 C |
+| ss_cold | -40 C | 0.74 C | 0.88 C | 0.74 C |
+| ss_cold | 27 C | 0.62 C | 0.79 C | 0.75 C |
+| ss_cold | 85 C | 0.65 C | 0.76 C | 0.89 C |
+| ff_hot | -40 C | 0.46 C | 0.76 C | 0.60 C |
+| ff_hot | 27 C | 0.49 C | 0.63 C | 0.63 C |
+| ff_hot | 85 C | 0.62 C | 0.73 C | 0.75 C |
 
 The worst single sample is 2.16 C on the schematic and 2.00 C on the extraction, both at ss_cold,
 -40 C, sample 6.
 
+## Model
+
+`model/` holds the error and noise model, and `bench/model.py` is its bench (command bench
+`model`). The model computes
+
+VPTAT = K (1 + eps_K) (R2/R1) (1 + eps_R) [ n VT ln(24 (1 + eps_IS) (1 + eps_beta) (1 + eps_AB)) + V_res ]
+
+and reads it through the 2 kohm gate onto 5 pF for 20 us. The design's 24, K = 3 and 3 and 8
+resistor units are its own constants, so a netlist that departs from the design shows as
+disagreement. The bench takes the rest from short runs at the same corner through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: a pnp unit's VBE against emitter current at -40, 27,
+30 and 85 C, one four-device mirror unit, one resistor unit, and the OTA with its DAC and bias
+(offset at code 100000, LSB and the half cell's step). Forty mismatch draws of each unit and twenty
+of the OTA give the spreads. The model replays the FSM's six trials on its own offset and LSB, with
+a fresh search at each enable, and keeps the kit's tie of the pnp's XTI to its saturation-current
+draw (SKY130 combined models, BJT model card of sky130_fd_pr__pnp_05v5_W3p40L3p40: xti =
+5.0 (1 + mm_is) about 30 C). The resistor's temperature coefficient, which ngspice drops, comes
+from the same kit's resistor models, section "2K Ohm/sq Poly Resistors" (tc1 = -2,470 ppm/K at
+2 kohm/sq, tc2 = 2.7 ppm/K^2).
+
+In the CI run above the model bench gave, at tt:
+
+| Term, 1 sigma at 85 C | Budget | Model |
+|---|---|---|
+| Q1:Q2 saturation current | 0.45 C | 0.37 C |
+| Q1:Q2 beta | 0.17 C | 0.10 C |
+| Mirror A:B | 0.20 C | 0.16 C |
+| Mirror K | 0.30 C | 0.40 C |
+| R2/R1 | 0.30 C | 0.31 C |
+| Residual offset | 0.32 C | 0.30 C |
+| Total | 0.75 C | 0.75 C |
+
+The K term is over its budget because a mirror unit's current spreads by 0.12 % at 27 C in the
+unit draws, against the 0.084 % of the plan, and the total stays at 0.75 C because the
+saturation-current term is lower than budgeted. At ss_cold the total is 0.89 C at 85 C. The model
+agrees with the whole circuit within 0.008 C at tt (0.049 C at ss_cold and 0.0003 C at ff_hot).
+A one-point trim leaves 1.45 to 1.48 C at three sigma, so the stretch row stays unmet. The
+resolution, from .noise of the closed loop with the sampling gate and the 5 pF in the deck over
+1 Hz to 100 MHz, is 0.11 C rms; it is an estimate, because ngspice has no periodic noise analysis.
+The log of that run shows that a res_xhigh_po unit makes only 3.2 % of its thermal noise in
+ngspice, so the noise deck adds 4kT/R current noise across R1 and R2.
+
+Note that ngspice draws the pnp's XTI apart from its saturation current in the unit runs, so the
+transistor benches do not show the kit's tie, while the model keeps it. The planted fault
+`tests/faults/model_q2_unit_open.patch` leaves one Q2 unit off VE2 in layout and schematic alike;
+the transistors then read 3.2 to 4.8 C low, and model_agreement fails.
+
+## Logic and flow
+
+`rtl/sar_fsm.sv` is checked by the command bench `logic` (`bench/logic.py`). The Verilator
+testbench `logic/tb_sar_fsm.sv` runs the FSM against a behavioural comparator and DAC over 896
+offsets (a sweep of the whole range in both signs, both sides of each of the 65 code boundaries,
+and the far ends) and 44 early drops of EN, and checks the code found against `bench/search.py`,
+the 36 cycles from EN to CAL_DONE, every output in each phase and the asynchronous clear. The Icarus
+test `logic/reset_test.sv` counts unknown outputs from time zero, with EN low, and after EN falls in
+every phase. The planted fault `tests/faults/logic_release_five_edges.patch` cuts the release to
+five cycles, and the bench reports 1,802 failures.
+
+The command bench `flow` (`bench/flow.py`) runs the stock OpenROAD flow on sky130hd with
+`flow/config.mk` and `flow/constraint.sdc` (100 kHz, CORNERS = slow fast with the -40 C Liberty
+files, which are the worst at both ends, and a 5 % derate), and times the routed block with its
+parasitics by `flow/measure.tcl`. The block has 120 logic cells in a 60 x 60 um die
+(`doc/sar_fsm_routed.png`, drawn by `flow/plot.py`).
+
 ## Using it
 
-You need the SKY130 kit under `PDK_ROOT`, ngspice 45 with its shared library, Verilator, Magic,
-netgen and KLayout's Python module, and the project's sign-off tool `signoff`, which judges every
-row. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed is on the pending list. The Python code needs numpy, scipy, pytest and matplotlib.
+You need the SKY130 kit under `PDK_ROOT`, ngspice 45 with its shared library, Verilator, Icarus
+Verilog, Magic, netgen, KLayout's Python module, Yosys and OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, and the project's sign-off tool `signoff`, which judges every row. Only a last line
+of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list. The Python code needs numpy, scipy, pytest and matplotlib.
 
 ```
 make sim      # build the FSM for d_cosim and the drawn core, then run the whole sensor at tt
@@ -129,22 +200,25 @@ and `doc/ota_layout.png` were drawn by `layout/plot.py` (for example
 
 | Bench | Kind | What it runs | Runs in CI | Time in CI |
 |---|---|---|---|---|
-| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading | 3 | 97 s |
-| offset | command | six-code DC search as the FSM walks it | 60 | 60 s |
-| calib | command | DC search and the FSM's transient on two known offsets | 3 | 105 s |
-| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 326 s |
-| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 11 s |
+| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading | 3 | 70 s |
+| offset | command | six-code DC search as the FSM walks it | 60 | 48 s |
+| calib | command | DC search and the FSM's transient on two known offsets | 3 | 97 s |
+| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 282 s |
+| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 17 s |
 | loop | deck | Middlebrook's double injection at the run switch | 6 | 6 s |
-| headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 2 s |
+| headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 3 s |
+| model | command | unit runs, mismatch draws, noise and whole-circuit search, then the model | 3 | 130 s |
+| logic | command | Verilator bench and Icarus reset test of the FSM | 1 | 9 s |
+| flow | command | stock OpenROAD flow of the FSM, then its timing | 1 | 71 s |
 | mirror_ratio | deck | drawn ptat_core alone: K to A and B to A current ratios | 3 | under 4 s |
 | headroom (ota) | deck | drawn ota alone, as headroom, at each corner's run levels | 3 | under 3 s |
 
-Every bench above runs on the extracted core. Each time is the span between the first and last file
-that the bench wrote in the clean-clone CI run of commit 84d99ac on 2026-12-25 (8 cores), where the
-benches share the cores, so the times overlap. In that run the spec check of `signoff/tsense.toml`
-took 394 s, its planted fault (the comparator's inputs swapped, which must fail the offset row)
-32 s, and `signoff/ptat_core.toml` and `signoff/ota.toml` with DRC, LVS, extraction, their rows and
-the layout fault under 30 s together. The whole `.ci/run` took about 8 minutes.
+Every analog bench above runs on the extracted core. Each time is the span between the first and
+last file that the bench wrote in the clean-clone CI run of commit 9f01037 on 2026-12-25 (8 cores),
+where the benches share the cores, so the times overlap. In that run the spec check of
+`signoff/tsense.toml` took 466 s and its three planted faults 116 s, and `signoff/ptat_core.toml`
+and `signoff/ota.toml` with DRC, LVS, extraction, their rows and the layout fault took under 30 s
+together. The whole `.ci/run` took about 10 minutes.
 
 The documents in `doc/` cover the design review (`doc/design_review.rst`), the design failures met on
 the way (`doc/failures.rst`), the crossings (`doc/crossings.rst`) and the datasheet
