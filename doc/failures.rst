@@ -136,3 +136,27 @@ while losing 1 dB at tt. The sizes are unchanged, and the shortfall stands in
 ``signoff/pending`` (ota_gain_hot). The specification's rows do not see it,
 because the residual offset and the temperature error are measured through the
 closed loop, and they are met at those crossings.
+
+Calibration targets keyed by corner name
+----------------------------------------
+
+The first crossings run stopped the calib bench at every crossing with "no
+target code for corner", because its target codes were keyed by the names of
+the sign-off corners. They are now keyed by process (tt, ss, ff), and the calib
+bench ran at every crossing (``doc/crossings.rst``).
+
+Mismatch seed lost behind the header
+------------------------------------
+
+The model bench's unit decks first drew the same mismatch in every deck. In
+ngspice the first ``.option seed`` of a deck wins, and the signoff header sets
+seed 1 before a deck's own line. The unit decks now give their own seed ahead
+of the header, and the bench fails if a term's draws do not vary.
+
+Twenty OTA copies in one circuit
+--------------------------------
+
+The model bench first placed its twenty OTA copies, each servoed so that OUT
+sits at PG, in one circuit. Every operating point then needed about 50 s of
+gmin stepping. Each copy now runs in a circuit of its own with its own seed,
+and the whole model bench takes about two minutes a corner.
