@@ -148,10 +148,11 @@ bench ran at every crossing (``doc/crossings.rst``).
 Mismatch seed lost behind the header
 ------------------------------------
 
-The model bench's unit decks first drew the same mismatch in every deck. In
-ngspice the first ``.option seed`` of a deck wins, and the signoff header sets
-seed 1 before a deck's own line. The unit decks now give their own seed ahead
-of the header, and the bench fails if a term's draws do not vary.
+A unit deck of the model bench that includes the signoff header first keeps
+the header's seed 1, because in ngspice the first ``.option seed`` of a deck
+wins, so every deck would draw the same mismatch. The unit decks now give their
+own seed ahead of the header, and the bench fails if a term's draws do not
+vary.
 
 Twenty OTA copies in one circuit
 --------------------------------
