@@ -123,19 +123,32 @@ OTA gain short of 60 dB when hot at low supply
 
 The crossings run (``make crossings``, see ``doc/crossings.rst``) gave the
 OTA's gain at its run output level as 56.2 dB at ss, 1.62 V, 85 C with low
-passives and 59.4 dB at ff, 1.62 V, 85 C, and the headroom bench at the same
+passives and 59.4 dB at ff, 1.62 V, 85 C, and the headroom bench at the loop's
 levels gave 58.4 dB at ss_cold's process and supply at 85 C. The design asks
 for 60 dB at every corner. At ss, 85 C the output sink (nfet w 0.5, l 16) runs
 at 0.54 V of saturation voltage with 0.74 V across it, so its output
-conductance (17 nS) is three times that of the three pmos copies. On the
-schematic, with the headroom bench at the same levels, the sink and its diode
-were tried at w 1 l 16, w 2 l 16, w 1 l 10, w 0.5 l 12 and w 0.42 l 16. Wider
-devices lowered the gain at every corner (the narrow bin has the lowest output
-conductance), and the best, w 0.5 l 12, gave 58.2 dB at ss with low passives
-while losing 1 dB at tt. The sizes are unchanged, and the shortfall stands in
-``signoff/pending`` (ota_gain_hot). The specification's rows do not see it,
-because the residual offset and the temperature error are measured through the
-closed loop, and they are met at those crossings.
+conductance (17 nS) is three times that of the three pmos copies, and the
+copies themselves have only 0.88 V below VDD. Three attempts were made on the
+schematic with the headroom bench at each point's own levels (VA and PG from
+the loop bench), at ss_cold at -40 and 85 C, tt, and the three hot crossings:
+
+1. Wider sink and diode: w 1 l 16, w 2 l 16, w 1 l 10 and w 0.42 l 16. Every
+   wider device lowered the gain at every corner (59.2 dB at tt for w 1 l 16,
+   against 63.0), because the narrow bin has the lowest output conductance; w
+   0.42 gave 53.2 dB at ss with low passives.
+2. Longer pmos loads and copies (l 14 and l 18) and an lvt sink. The longer
+   pmos gained 0.5 dB cold but lost up to 3 dB hot, where their larger
+   overdrive eats the 0.88 V, and the lvt sink lost 5 to 7 dB everywhere.
+3. Shorter sinks of the narrow bin, w 0.5 with l 8, 10 and 12. The best, l 10,
+   gave 58.5 dB at ss with low passives and 59.2 dB at ss_cold's process at
+   85 C, still short, while tt fell to 62.1 dB.
+
+A simple current-mirror OTA with this headroom reaches about 58 to 59 dB hot
+at 1.62 V, and a cascode does not fit under 0.74 V. The sizes are unchanged,
+and the shortfall stands in ``signoff/pending`` (ota_gain_hot). The
+specification's rows do not see it, because the residual offset and the
+temperature error are measured through the closed loop, and they are met at
+those crossings.
 
 Calibration targets keyed by corner name
 ----------------------------------------
