@@ -137,8 +137,8 @@ the loop bench), at ss_cold at -40 and 85 C, tt, and the three hot crossings:
    against 63.0), because the narrow bin has the lowest output conductance; w
    0.42 gave 53.2 dB at ss with low passives.
 2. Longer pmos loads and copies (l 14 and l 18) and an lvt sink. The longer
-   pmos gained 0.5 dB cold but lost up to 3 dB hot, where their larger
-   overdrive eats the 0.88 V, and the lvt sink lost 5 to 7 dB everywhere.
+   pmos gained up to 0.7 dB cold but lost up to 3.1 dB hot, where their larger
+   overdrive eats the 0.88 V, and the lvt sink lost 3 to 7 dB everywhere.
 3. Shorter sinks of the narrow bin, w 0.5 with l 8, 10 and 12. The best, l 10,
    gave 58.5 dB at ss with low passives and 59.2 dB at ss_cold's process at
    85 C, still short, while tt fell to 62.1 dB.
