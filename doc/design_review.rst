@@ -128,8 +128,9 @@ test or run that covers it. Runs named here are benches of
      - low
      - The mirror bank is drawn in four rows, one series device of every unit
        in each row, alternate rows mirrored, a dummy at each end. The wire
-       loads stay in ``tsense_analog`` until the top level is drawn. Inner
-       nodes extract at about 21 fF.
+       loads stay in ``tsense_analog`` until the top level is drawn. The
+       inner nodes of the A and B stacks extract at 16 to 29 fF (extraction
+       of the CI run of commit 9f01037).
      - DRC and LVS of ``ptat_core`` (``signoff/ptat_core.toml``, with its row
        k_ratio); ``loop`` on the extracted core at ss_cold and -40 C (row
        phase_margin, 59.4 degrees against 60.4 on the schematic).

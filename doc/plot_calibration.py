@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench.waveform import read_columns  # noqa: E402
+from plot_sensor import bit_codes  # noqa: E402
 
 DEFAULT = "build/signoff/tsense/spec/calib/tt/calib_middle.txt"
 
@@ -21,10 +22,7 @@ def main():
     time = [t * 1e6 for t in columns["time"]]
     print(f"read {len(time)} points from {source}")
 
-    # code from the buffered bits
-    high = max(columns["v(cal_done)"]) / 2
-    code = [sum(1 << bit for bit in range(6) if columns[f"v(x1.d{bit})"][i] > high)
-            for i in range(len(time))]
+    code = bit_codes(columns)
 
     figure, axes = plt.subplots(3, 1, figsize=(9, 7), sharex=True)
     axes[0].plot(time, columns["v(x1.xanalog.out)"], label="OUT", linewidth=0.8)

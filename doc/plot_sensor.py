@@ -14,6 +14,13 @@ from bench.waveform import read_columns  # noqa: E402
 DEFAULT = "build/signoff/tsense/spec/sensor/tt/sensor.txt"
 
 
+def bit_codes(columns):
+    """Code at every point from the buffered bits, each read against half the supply."""
+    high = max(columns["v(cal_done)"]) / 2
+    return [sum(1 << bit for bit in range(6) if columns[f"v(x1.d{bit})"][i] > high)
+            for i in range(len(columns["time"]))]
+
+
 def main():
     source = Path(sys.argv[1] if len(sys.argv) > 1 else DEFAULT)
     target = Path(sys.argv[2] if len(sys.argv) > 2 else Path(__file__).with_name("sensor_tt.png"))
@@ -21,9 +28,7 @@ def main():
     time = [t * 1e6 for t in columns["time"]]
     print(f"read {len(time)} points from {source}")
 
-    # code from the buffered bits
-    code = [sum(1 << bit for bit in range(6) if columns[f"v(x1.d{bit})"][i] > 0.9)
-            for i in range(len(time))]
+    code = bit_codes(columns)
 
     figure, axes = plt.subplots(4, 1, figsize=(9, 8), sharex=True)
     axes[0].plot(time, columns["v(x1.pg)"], label="PG")
