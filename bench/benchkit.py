@@ -53,13 +53,13 @@ def analog_deck(corner, title, extra=""):
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/spice/tsense_analog.spice
+.include {ROOT}/bench/mcu_bias.spice
 .model bench_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 
-* supply, enable and bias source of 500 Mohm
+* supply, enable and the MCU's bias mirror
 Vsup VDD 0 {vdd}
 Ven EN 0 {vdd}
-Ibias VDD IBIAS 200n
-Rbias VDD IBIAS 500meg
+Xmcu VDD VDD IBIAS mcu_bias
 
 * logic levels as the cell buffers hold them
 {logic}

@@ -1,11 +1,11 @@
 cairn-thermo PTAT loop gain
 .include spice/tsense_analog.spice
+.include bench/mcu_bias.spice
 
 * supply, enable and bias as in use
 Vsup VDD 0 {vdd}
 Ven EN 0 {vdd}
-Ibias VDD IBIAS 200n
-Rbias VDD IBIAS 500meg
+Xmcu VDD VDD IBIAS mcu_bias
 
 * run mode at code 100000
 Vd5 D5 0 {vdd}

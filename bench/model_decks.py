@@ -1,4 +1,7 @@
 """Unit and noise decks of the model bench"""
+from pathlib import Path
+
+MCU_BIAS = Path(__file__).resolve().with_name("mcu_bias.spice")
 
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
@@ -38,8 +41,7 @@ def poly_unit(name, top, bottom):
 
 def ota_copy(name):
     """OTA with its DAC and bias, INP servoed at DC so that OUT sits at the loop's PG."""
-    return [f"Ib{name} VDD IBIAS{name} 200n",
-            f"Rb{name} VDD IBIAS{name} 500meg",
+    return [f"Xm{name} VDD VDD IBIAS{name} mcu_bias",
             f"Xb{name} VDD 0 IBIAS{name} VDD NB{name} bias",
             f"Xo{name} VDD 0 INP{name} CM OUT{name} NB{name} TP{name} TN{name} ota",
             f"Xd{name} VDD 0 NB{name} D5 D4 D3 D2 D1 D0 HALF TP{name} TN{name} dac",
@@ -56,6 +58,7 @@ def nominal_deck(header, netlist, vdd):
     lines = ["* model unit runs, nominal",
              f".include {header}",
              f".include {netlist}",
+             f".include {MCU_BIAS}",
              "",
              "* supply and the loop's levels, altered to each operating point",
              f"Vsup VDD 0 {vdd}",
@@ -93,6 +96,7 @@ def mismatch_deck(header, netlist, vdd, seed, count, ota_count):
              f".option seed={seed}",
              f".include {header}",
              f".include {netlist}",
+             f".include {MCU_BIAS}",
              ".param MC_MM_SWITCH=1",
              "",
              f"Vsup VDD 0 {vdd}",
@@ -123,12 +127,12 @@ def noise_deck(header, netlist, root, vdd):
 .include {header}
 .include {netlist}
 .include {root}/spice/tsense_analog.spice
+.include {MCU_BIAS}
 
 * supply, enable and bias as in use; the supply is the noise run's nominal input
 Vsup VDD 0 DC {vdd} AC 1
 Ven EN 0 {vdd}
-Ibias VDD IBIAS 200n
-Rbias VDD IBIAS 500meg
+Xmcu VDD VDD IBIAS mcu_bias
 
 * run mode, at code 100000 until the bench sets the searched code
 {logic}

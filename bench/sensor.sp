@@ -1,22 +1,28 @@
 cairn-thermo sensor from power-up
 .include spice/tsense_analog.spice
 .include spice/tsense.spice
+.include bench/mcu_bias.spice
+
+* Both runs share this deck. The first ramps the supply and reads twice; the
+* second starts at full supply with EN low, from the operating point, where a
+* node that floats with EN low has settled by leakage.
+.param ramp_start=0 enable=1
 
 * supply ramp from 0 V in 10 us
-Vramp SUP 0 PWL(0 0 10u {vdd})
+Vramp SUP 0 PWL(0 {ramp_start*vdd} 10u {vdd})
 Rsupply SUP VDD 1
+Vrefsup SUPREF 0 PWL(0 {ramp_start*vdd} 10u {vdd})
 
 * EN from an MCU register at the end of the ramp, then low for 30 us after the reading
-Venable ENS 0 PWL(0 0 10u 0 10.005u {vdd} 405u {vdd} 405.005u 0 435u 0 435.005u {vdd})
+Venable ENS 0 PWL(0 0 10u 0 10.005u {enable*vdd} 405u {enable*vdd} 405.005u 0 435u 0 435.005u {enable*vdd})
 Renable ENS EN 1k
 
 * 100 kHz clock, 5 ns edges
 Vclock CLKS 0 PULSE(0 {vdd} 12u 5n 5n 4.995u 10u)
 Rclock CLKS CLK 1k
 
-* bias current from the MCU, 500 Mohm source
-Ibias SUP IBIAS 200n
-Rbias SUP IBIAS 500meg
+* bias current from the MCU's pmos mirror; its reference branch is not the IP's current
+Xmcu SUP SUPREF IBIAS mcu_bias
 
 * ADC input: 5 pF reset to 0 V, then 20 us acquisition through a gate of 2 kohm at 0.66 V and
 * tt, once after power-up and once after the second enable. The temperature bench prints the
@@ -35,6 +41,13 @@ X1 VDD 0 EN CLK IBIAS VPTAT CAL_DONE tsense
 tran 20n 827u 0 200n
 set wr_singlescale
 set wr_vecnames
-wrdata sensor.txt v(cal_done) i(vramp) v(cs) v(vptat) v(en) v(x1.d5) v(x1.d4) v(x1.d3) v(x1.d2) v(x1.d1) v(x1.d0) v(x1.pg) v(x1.xanalog.out) v(x1.xanalog.va) v(x1.cal) v(x1.preset) v(x1.comp)
+wrdata sensor.txt v(cal_done) i(vramp) v(sup) v(cs) v(vptat) v(en) v(x1.d5) v(x1.d4) v(x1.d3) v(x1.d2) v(x1.d1) v(x1.d0) v(x1.pg) v(x1.xanalog.out) v(x1.xanalog.va) v(x1.cal) v(x1.preset) v(x1.comp)
+
+* shut down at full supply
+alterparam ramp_start=1
+alterparam enable=0
+reset
+tran 100n 40u
+wrdata shutdown.txt i(vramp) v(en) v(sup)
 .endc
 .end

@@ -15,6 +15,7 @@ SECOND_ENABLE = 435e-6
 SECOND_ACQUISITION_END = 825e-6
 CURRENT_WINDOW = 10e-6
 CLOCK_PERIOD = 10e-6
+SHUTDOWN_WINDOW = (10e-6, 40e-6)
 
 
 def reading(time, columns, vdd, temp, when):
@@ -43,12 +44,27 @@ def main():
     print(f"hold from {start * 1e6:.2f} us to the last sampling edge at {end * 1e6:.2f} us",
           file=sys.stderr)
 
+    # energy of one reading, from EN to the end of the acquisition
+    enabled = first_crossing(time, columns["v(en)"], vdd / 2, rising=True)
+    power = [volts * current for volts, current in zip(columns["v(sup)"], supply)]
+    energy = average(time, power, enabled, ACQUISITION_END) * (ACQUISITION_END - enabled)
+
+    # supply current with EN low, from the run that starts at the disabled operating point
+    shutdown = read_columns(folder / "shutdown.txt")
+    enable_peak = max(shutdown["v(en)"])
+    if enable_peak > 0.1 * vdd:
+        raise ValueError(f"EN reaches {enable_peak:.3f} V in the shutdown run")
+    shutdown_supply = [-current for current in shutdown["i(vramp)"]]
+    shutdown_current = average(shutdown["time"], shutdown_supply, *SHUTDOWN_WINDOW)
+
     # read again after a short disable
     cal_done_again = first_crossing(time, columns["v(cal_done)"], vdd / 2, after=SECOND_ENABLE)
     code_again, _, error_again = reading(time, columns, vdd, temp, SECOND_ACQUISITION_END)
 
     print(f"cal_done_us = {cal_done * 1e6:.3f}")
     print(f"idd_ua = {idd * 1e6:.4f}")
+    print(f"shutdown_na = {shutdown_current * 1e9:.4f}")
+    print(f"reading_energy_nj = {energy * 1e9:.4f}")
     print(f"code = {code}")
     print(f"vptat_sampled_v = {sampled:.6f}")
     print(f"temp_error_c = {error:.4f}")

@@ -5,7 +5,7 @@
 
 * enable and hold inverters
 XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width; l 0.5 for a small crowbar current
-XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives two gates
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives three gates
 XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width, as the enable inverter
 XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives one gate
 
@@ -15,6 +15,10 @@ XMPU PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * VA and VB to VSS when disabled
 XMDA VA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, empties VA within the 30 us disable; l 0.5 for low leakage in run
 XMDB VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the VA pull-down
+
+* ALIVE to VSS when disabled. Both of its devices are off then, and a floating ALIVE
+* settles near mid-supply, where the kick inverter draws about 300 nA.
+XMDS ALIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, as the VA pull-down
 
 * core current sense, about 1/7 of a mirror unit
 XMSN ALIVE PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
