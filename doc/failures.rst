@@ -174,3 +174,33 @@ The model bench first placed its twenty OTA copies, each servoed so that OUT
 sits at PG, in one circuit. Every operating point then needed about 50 s of
 gmin stepping. Each copy now runs in a circuit of its own with its own seed,
 and the whole model bench takes about two minutes a corner.
+
+Start-up sense node floating with EN low
+----------------------------------------
+
+With EN low, the start-up's current-sense node ALIVE sat between two off
+devices: the sense pmos, whose gate PG is pulled to VDD, and the 50 nA sink,
+whose gate NB is pulled to VSS. It settled by leakage to 0.97 V at tt, where
+the kick inverter conducts, and the sensor drew 12.2 nA with EN low. This was
+seen in the sensor bench's shutdown run at tt (full supply, EN low, from the
+disabled operating point) with the start-up netlist before the fix. ALIVE is
+now pulled to VSS by a minimum nfet on ENB, as VA and VB are, so the kick
+inverter's input sits at a rail. The same run gives 3.4 nA at tt, 2.5 nA at
+ss_cold and 47.7 nA at ff_hot (``signoff sim signoff/tsense.toml sensor`` at
+each corner, schematic). Every other node that sits between the rails with EN
+low is a diode-connected bias node (the OTA's loads and mirror, the DAC's
+gate lines, the comparator's mirror), which carries only leakage and drives
+no inverter.
+
+Bias pin driven far above VDD by the bench
+------------------------------------------
+
+The benches fed IBIAS from an ideal 200 nA source with 500 Mohm beside it.
+Whenever EN was low, the bias block opens the pin, so the source drove it to
+99 V within the first microsecond and held it near 71 V until EN rose (the
+first 12 us of the sensor bench before the change, at tt). The same happened
+in the 30 us disable. No MCU does that, and the pin's junctions saw a stress that silicon
+would not survive. The benches now feed IBIAS from a 1:1 pmos mirror of the
+kit's pfet_01v8 (``bench/mcu_bias.spice``), whose output stops at VDD. Its
+reference branch runs from a supply node of its own, so the sensor bench
+counts only the 200 nA that reaches the pin in the IP's supply current.
