@@ -4,7 +4,9 @@ PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 POLY = "sky130_fd_pr__res_xhigh_po"
 LVT_UNIT = "w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58"
-POLY_UNIT = "w=8.9 l=162"
+# a resistor unit is two parallel strips of the kit's 5.73 um width, as in ptat_res
+POLY_UNIT = "w=5.73 l=207.91"
+POLY_STRIPS = 2
 STACK = 4
 
 # emitter currents of the nominal pnp sweep, spanning a Q2 unit and Q1 over temperature and R corners
@@ -33,7 +35,8 @@ def mirror_unit(name, gate, drain):
 def poly_unit(name, top, bottom):
     return [f"Vrt{name} RT{name} 0 {top!r}",
             f"Vrb{name} RB{name} 0 {bottom!r}",
-            f"XR{name} RT{name} RB{name} 0 {POLY} {POLY_UNIT}"]
+            *(f"XR{name}_{strip} RT{name} RB{name} 0 {POLY} {POLY_UNIT}"
+              for strip in range(1, POLY_STRIPS + 1))]
 
 
 def ota_copy(name):
@@ -119,6 +122,8 @@ def noise_deck(header, netlist, root, vdd):
     logic = "\n".join(f"V{name.lower()} {name} 0 {vdd if name == 'D5' else 0}"
                       for name in ("D5", "D4", "D3", "D2", "D1", "D0", "HALF", "CAL",
                                    "PRESET", "CMPEN"))
+    probe = "\n".join(f"XRPROBE{strip} PROBE 0 0 {POLY} {POLY_UNIT}"
+                      for strip in range(1, POLY_STRIPS + 1))
     return f"""* model noise run
 .include {header}
 .include {netlist}
@@ -153,7 +158,7 @@ Fr2 VPTAT 0 Vmr2 1
 
 * probe: one poly unit alone, driven by a current
 Iprobe 0 PROBE DC 1u AC 1
-XRPROBE PROBE 0 0 {POLY} {POLY_UNIT}
+{probe}
 
 .nodeset v(PG)={vdd - 0.85:.3f} v(x1.va)=0.67 v(x1.vb)=0.67 v(VPTAT)=0.66
 .end

@@ -174,3 +174,17 @@ The model bench first placed its twenty OTA copies, each servoed so that OUT
 sits at PG, in one circuit. Every operating point then needed about 50 s of
 gmin stepping. Each copy now runs in a circuit of its own with its own seed,
 and the whole model bench takes about two minutes a corner.
+
+Resistor unit of an illegal width
+---------------------------------
+
+The resistor unit of ``ptat_res`` was one res_xhigh_po strip 8.9 um wide. The
+kit draws this resistor only 0.35, 0.69, 1.41, 2.85 or 5.73 um wide (Magic's
+technology file for sky130A), and both DRC decks check only the minimum width,
+so no check caught it. A unit is now two parallel strips of w 5.73, l 207.91,
+which read 36,653.4 ohm at tt against 36,653.0 ohm before (a DC run of one unit
+with the kit's combined library at 27 C). The larger area lowers a unit's spread
+from 0.119 % to 0.081 % and the R2/R1 term at 85 C from 0.31 C to 0.21 C
+(``signoff sim signoff/tsense.toml model --corner tt -j 3``). The strips add
+capacitance, and the loop bench at ss_cold and -40 C gave 59.0 degrees of phase
+margin against 59.4 degrees before.
