@@ -138,6 +138,7 @@ CAP_HALF = (78.055, 13.595)
 CAP_FINGERS = 36
 CAP_FINGER_PITCH = 4.29
 PNP_PITCH = 6.7
+PNP_ARRAY = 5
 EMITTER = 3.35
 TRACK_PITCH = 1.0
 MARGIN = 1.5
@@ -275,34 +276,46 @@ def draw_ptat_core(layout):
     for y in pg_y.values():
         via_stack(top, left_x, y, "met2", "met3")
 
-    # pnp array, Q1 in the centre
-    array_x = centre_x - 2.5 * PNP_PITCH
-    array_y = cursor - MARGIN - 5 * PNP_PITCH
-    for column in range(5):
-        for row in range(5):
-            place(top, pnp, array_x + column * PNP_PITCH, array_y + row * PNP_PITCH)
+    # pnp array, Q1 in the centre, in a ring of dummy units
+    side = PNP_ARRAY + 2
+    grid_x = centre_x - side / 2 * PNP_PITCH
+    grid_y = cursor - MARGIN - side * PNP_PITCH
+    array_x, array_y = grid_x + PNP_PITCH, grid_y + PNP_PITCH
+    for column in range(side):
+        for row in range(side):
+            place(top, pnp, grid_x + column * PNP_PITCH, grid_y + row * PNP_PITCH)
 
     # merge the collector taps into one grid
-    span = 5 * PNP_PITCH
-    for boundary in range(1, 5):
+    span = PNP_ARRAY * PNP_PITCH
+    grid_span = side * PNP_PITCH
+    for boundary in range(1, side):
         offset = boundary * PNP_PITCH
-        rect(top, "tap", array_x + offset - 0.2, array_y + 0.13, array_x + offset + 0.2, array_y + span - 0.13)
-        rect(top, "tap", array_x + 0.13, array_y + offset - 0.2, array_x + span - 0.13, array_y + offset + 0.2)
+        rect(top, "tap", grid_x + offset - 0.2, grid_y + 0.13, grid_x + offset + 0.2, grid_y + grid_span - 0.13)
+        rect(top, "tap", grid_x + 0.13, grid_y + offset - 0.2, grid_x + grid_span - 0.13, grid_y + offset + 0.2)
 
     # tie bases and collectors to VSS on a first-metal grid
-    for boundary in range(6):
-        x = array_x + boundary * PNP_PITCH
-        rect(top, "met1", x - 1.4, array_y - 1.6, x + 1.4, array_y + span + 1.6)
-        for row in range(5):
-            base_y = array_y + row * PNP_PITCH
+    for boundary in range(side + 1):
+        x = grid_x + boundary * PNP_PITCH
+        rect(top, "met1", x - 1.4, grid_y - 1.6, x + 1.4, grid_y + grid_span + 1.6)
+        for row in range(side):
+            base_y = grid_y + row * PNP_PITCH
             for step in range(10):
                 y = base_y + 1.3 + step * 0.45
-                for side in (-1, 1):
-                    if 0 <= (boundary if side > 0 else boundary - 1) < 5:
-                        square(top, "mcon", x + side * 0.3775, y, 0.17)
-                        square(top, "mcon", x + side * 1.125, y, 0.17)
-    rect(top, "met1", array_x - 1.4, array_y - 1.6, array_x + span + 1.4, array_y - 0.3)
-    rect(top, "met1", array_x - 1.4, array_y + span + 0.3, array_x + span + 1.4, array_y + span + 1.6)
+                for direction in (-1, 1):
+                    if 0 <= (boundary if direction > 0 else boundary - 1) < side:
+                        square(top, "mcon", x + direction * 0.3775, y, 0.17)
+                        square(top, "mcon", x + direction * 1.125, y, 0.17)
+    rect(top, "met1", grid_x - 1.4, grid_y - 1.6, grid_x + grid_span + 1.4, grid_y - 0.3)
+    rect(top, "met1", grid_x - 1.4, grid_y + grid_span + 0.3, grid_x + grid_span + 1.4, grid_y + grid_span + 1.6)
+
+    # strap each dummy's emitter across its cell onto the grid
+    for column in range(side):
+        for row in range(side):
+            if 0 < column < side - 1 and 0 < row < side - 1:
+                continue
+            x = grid_x + column * PNP_PITCH
+            y = grid_y + row * PNP_PITCH + EMITTER
+            rect(top, "met1", x, y - 0.5, x + PNP_PITCH, y + 0.5)
 
     # emitters: Q1 to VA, the ring of Q2 to VE2
     ve2_x = (array_x - 2.5, array_x + span + 2.5)
@@ -327,7 +340,7 @@ def draw_ptat_core(layout):
 
     # ring the bank in substrate taps, the bottom side on the array's VSS bar
     left, right = centre_x - CAP_HALF[0] - 2.5, right_x + 2.75
-    bottom, top_edge = array_y + span + 0.95, cap_y + CAP_HALF[1] + 2.5
+    bottom, top_edge = grid_y + grid_span + 0.95, cap_y + CAP_HALF[1] + 2.5
     for y in (bottom, top_edge):
         tap_strip(top, left - 0.205, y - 0.205, right + 0.205, y + 0.205, "p")
     for x in (left, right):

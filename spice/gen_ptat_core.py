@@ -43,6 +43,8 @@ def main():
         if label:
             lines += ["", f"* {label}"]
         lines += mirror_unit(name, drain, gate)
+    lines += ["", "* pnp dummies, the ring around the 5x5 array, every terminal on VSS"]
+    lines += [f"XQD_{i:02d} VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40" for i in range(1, 25)]
     lines += ["", "* compensation on PG, lvt pmos in inversion, 30 pF in all",
               "* The long mirror units lag like a line above 50 kHz at ss and -40 C, so the",
               "* loop's unity gain is pulled down below them here."]

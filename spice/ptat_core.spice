@@ -74,6 +74,32 @@ XMD22 D22 VDD D21 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=4
 XMD23 D23 VDD D22 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMD24 VDD VDD D23 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* pnp dummies, the ring around the 5x5 array, every terminal on VSS
+XQD_01 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_02 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_03 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_04 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_05 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_06 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_07 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_08 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_09 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_10 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_11 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_12 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_17 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_18 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_19 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_20 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_21 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_22 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_23 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD_24 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+
 * compensation on PG, lvt pmos in inversion, 30 pF in all
 * The long mirror units lag like a line above 50 kHz at ss and -40 C, so the
 * loop's unity gain is pulled down below them here.
