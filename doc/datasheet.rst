@@ -241,11 +241,13 @@ reading; then EN low for 30 us and the same sequence again (``doc/plot_sensor.py
 Drawn core
 ----------
 
-The pnp array and the mirror bank (``ptat_core``, 164.5 x 208.0 um) and the OTA (``ota``,
+The pnp array and the mirror bank (``ptat_core``, 164.5 x 221.4 um) and the OTA (``ota``,
 54.2 x 28.8 um) are drawn by ``layout/core.py``. Both pass Magic's full DRC rules and the kit's
-KLayout deck with zero errors and match their schematics in netgen. The mirror bank puts one series
-device of every unit in each of four rows, alternate rows mirrored, so the A, B and K units share
-one centroid, and the OTA's input pair is drawn as A B B A A B B A fingers.
+KLayout deck with zero errors and match their schematics in netgen. The 5x5 pnp array sits in a
+ring of 24 dummy units with every terminal on VSS, so every active unit has the same neighbours.
+The mirror bank puts one series device of every unit in each of four rows, alternate rows
+mirrored, so the A, B and K units share one centroid, and the OTA's input pair is drawn as
+A B B A A B B A fingers.
 
 .. image:: ptat_core_layout.png
 
