@@ -199,8 +199,22 @@ The benches fed IBIAS from an ideal 200 nA source with 500 Mohm beside it.
 Whenever EN was low, the bias block opens the pin, so the source drove it to
 99 V within the first microsecond and held it near 71 V until EN rose (the
 first 12 us of the sensor bench before the change, at tt). The same happened
-in the 30 us disable. No MCU does that, and the pin's junctions saw a stress that silicon
-would not survive. The benches now feed IBIAS from a 1:1 pmos mirror of the
+in the 30 us disable. No MCU does that, and the pin's junctions saw a stress
+that silicon would not survive. The benches now feed IBIAS from a 1:1 pmos mirror of the
 kit's pfet_01v8 (``bench/mcu_bias.spice``), whose output stops at VDD. Its
 reference branch runs from a supply node of its own, so the sensor bench
 counts only the 200 nA that reaches the pin in the IP's supply current.
+
+Resistor unit of an illegal width
+---------------------------------
+
+The resistor unit of ``ptat_res`` was one res_xhigh_po strip 8.9 um wide. The
+kit draws this resistor only 0.35, 0.69, 1.41, 2.85 or 5.73 um wide (Magic's
+technology file for sky130A), and both DRC decks check only the minimum width,
+so no check caught it. A unit is now two parallel strips of w 5.73, l 207.91,
+which read 36,653.4 ohm at tt against 36,653.0 ohm before (a DC run of one unit
+with the kit's combined library at 27 C). The larger area lowers a unit's spread
+from 0.119 % to 0.081 % and the R2/R1 term at 85 C from 0.31 C to 0.21 C
+(``signoff sim signoff/tsense.toml model --corner tt -j 3``). The strips add
+capacitance, and the loop bench at ss_cold and -40 C gave 59.0 degrees of phase
+margin against 59.4 degrees before.
