@@ -348,7 +348,9 @@ def draw_ptat_core(layout):
 PAIR_PITCH = 3.0
 TAIL_PITCH = 5.4
 LOAD_PITCH = 2.4
-SINK_PITCH = 1.8
+MIRROR_PITCH = 3.3
+BIAS_PITCH = 1.73
+TRACK_STEP = 0.8
 
 # Input pair fingers, A on INP and TRIMP, B on INN and TRIMN, D a dummy on VSS
 PAIR_ORDER = "DABBAABBAD"
@@ -357,39 +359,79 @@ PAIR_ORDER = "DABBAABBAD"
 # D a dummy on VDD
 LOAD_ORDER = ["D", "SP", "SN", "SP", "LP", "LN", "SN", "SN", "SP", "D"]
 LOAD_NETS = {
-    "SP": ("OUT", "TRIMP"), "SN": ("MIRN", "TRIMN"),
+    "SP": ("PSRC", "TRIMP"), "SN": ("NSRC", "TRIMN"),
     "LP": ("TRIMP", "TRIMP"), "LN": ("TRIMN", "TRIMN"),
 }
 
+# Output mirror fingers, turned upright, M the diode on MIRN and S the sink, all gates on MIRN
+MIRROR_ORDER = "MSSM"
+
+# Cascode bias pmos, turned upright, left to right; each pair joins at the bottom
+BIAS_ORDER = ["VCP", "VDD", "VDD", "VCN"]
+
+# Vertical third-metal tracks between the nmos ring and the pmos well, left to right
+TRACK_ORDER = ["MIRN", "OUT", "VCN", "VCP", "NSRC", "PSRC", "TRIMN", "TRIMP"]
+
+UPRIGHT = 1
+
+
+def place_upright(cell, child, x, y):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(UPRIGHT, False, snap(x), snap(y))))
+
 
 def draw_ota(layout):
-    units = {name: unit(layout, f"ota_{name}_unit") for name in ("pair", "tail", "load", "sink")}
+    names = ("pair", "tail", "load", "pcas", "pbias", "sink", "ncas", "casd", "shift")
+    units = {name: unit(layout, f"ota_{name}_unit") for name in names}
     cell = layout.create_cell("ota")
 
     # set out the floorplan
     rail = (0.3, 0.71)
-    right = 54.2
     left_tap = 0.3
-    right_tap = 33.0
+    inner_tap = 33.0
+    ring_right = 48.2
     top_tap = 27.0
     tail_y = 2.1
     tail_x = [17.5 + TAIL_PITCH * (k - 2) for k in range(5)]
+    bias_x = 36.0
     pair_y = 15.0
     pair_x = [4.0 + PAIR_PITCH * i for i in range(10)]
     active_x = pair_x[1:-1]
-    load_x = 42.0
+    mirror_y = 14.3
+    vss_bar = mirror_y - 8.95
+    sink_bar = mirror_y + 8.75
+    mirror_x = [35.9 + MIRROR_PITCH * k for k in range(4)]
+    small_y = 25.0
+    shift_x, casd_x, ncas_x = 35.0, 39.0, 42.9
+    load_x = 60.8
     load_y = [6.0 + LOAD_PITCH * k for k in range(10)]
-    sink_x = 45.0
-    sink_y = [1.6, 1.6 + SINK_PITCH]
-    tracks = {"TRIMP": load_x - 5.6, "TRIMN": load_x - 6.4, "OUT": load_x - 7.2, "MIRN": load_x - 8.0}
+    pcas_y = 2.2
+    pcas_x = [load_x - 3.6, load_x - 1.2]
+    bias_y = 17.5
+    pbias_x = [load_x + 7.6 + BIAS_PITCH * k for k in range(4)]
+    well = (load_x - 5.2, -0.7, pbias_x[-1] + 1.6, 29.3)
+    first_track = load_x - 5.6 - TRACK_STEP * (len(TRACK_ORDER) - 1)
+    tracks = {net: first_track + TRACK_STEP * k for k, net in enumerate(TRACK_ORDER)}
+    landings = {net: [] for net in tracks}
     bus = {"INP": pair_y + 10.275, "INN": pair_y + 11.3, "TAIL": 9.0,
            "TRIMN": load_y[4] + 1.61, "TRIMP": load_y[6] + 1.61}
 
-    # tie the substrate to VSS within 15 um of every NMOS
-    tap_strip(cell, 0.3, rail[0], right, rail[1], "p")
+    def land(net, y, bottom="met1"):
+        """Bring a stub at height y onto the net's track."""
+        via_stack(cell, tracks[net], y, bottom, "met3")
+        landings[net].append(y)
+
+    def jumper(net, x, y):
+        """Lift a terminal at (x, y) to second metal and run it onto the net's track."""
+        via_stack(cell, x, y, "met1", "met2", along="y")
+        rect(cell, "met2", tracks[net], y - 0.15, x, y + 0.15)
+        land(net, y, bottom="met2")
+
+    # ring the nmos devices with substrate taps, one more strip between the pair and the mirror
+    tap_strip(cell, left_tap, rail[0], ring_right + 0.41, rail[1], "p")
     tap_strip(cell, left_tap, rail[0], left_tap + 0.41, top_tap + 0.41, "p", contact_from=1.0)
-    tap_strip(cell, left_tap, top_tap, right_tap + 0.41, top_tap + 0.41, "p", contact_from=1.0)
-    tap_strip(cell, right_tap, 4.0, right_tap + 0.41, top_tap + 0.41, "p")
+    tap_strip(cell, left_tap, top_tap, ring_right + 0.41, top_tap + 0.41, "p", contact_from=1.0)
+    tap_strip(cell, inner_tap, 4.0, inner_tap + 0.41, top_tap + 0.41, "p")
+    tap_strip(cell, ring_right, rail[0], ring_right + 0.41, top_tap, "p", contact_from=1.0)
     label(cell, "met1", "VSS", 10.0, 0.5)
 
     # draw the input pair with sources left, drains right and gates strapped on top
@@ -405,7 +447,7 @@ def draw_ota(layout):
             if x < active_x[0]:
                 rect(cell, "met1", left_tap + 0.41, pair_y - 0.15, x - 1.03, pair_y + 0.15)
             else:
-                rect(cell, "met1", x + 1.03, pair_y - 0.15, right_tap, pair_y + 0.15)
+                rect(cell, "met1", x + 1.03, pair_y - 0.15, inner_tap, pair_y + 0.15)
             continue
         via_stack(cell, x - 1.145, bus["TAIL"], "met1", "met2", along="y")
         via_stack(cell, x + 1.145, bus["TRIMP" if side == "A" else "TRIMN"], "met1", "met2", along="y")
@@ -422,25 +464,62 @@ def draw_ota(layout):
     rect(cell, "met2", 1.1, bus["TAIL"] - 0.2, active_x[-1] - 0.9, bus["TAIL"] + 0.2)
     for net in ("TRIMP", "TRIMN"):
         rect(cell, "met2", active_x[0] + 0.9, bus[net] - 0.2, tracks[net] + 0.3, bus[net] + 0.2)
-        via_stack(cell, tracks[net], bus[net], "met2", "met3")
+        land(net, bus[net], bottom="met2")
         label(cell, "met2", net, active_x[0] + 1.145, bus[net])
 
-    # draw the tail with drains on TAIL, gates on NB and sources down to the rail
-    for x in tail_x:
+    # draw the tail and the pmos cascode bias sink, drains left, gates on NB, sources to the rail
+    for x in tail_x + [bias_x]:
         place(cell, units["tail"], x, tail_y)
-        via_stack(cell, x - 2.145, tail_y, "met1", "met2", along="y")
         via_stack(cell, x, tail_y - 0.775, "met1", "met2")
         rect(cell, "met1", x + 2.03, tail_y - 0.15, x + 2.9, tail_y + 0.15)
         rect(cell, "met1", x + 2.6, rail[0], x + 2.9, tail_y + 0.15)
+        if x != bias_x:
+            via_stack(cell, x - 2.145, tail_y, "met1", "met2", along="y")
     rect(cell, "met2", 1.1, tail_y - 0.2, tail_x[-1] - 1.9, tail_y + 0.2)
     rect(cell, "met2", 1.1, tail_y - 0.2, 1.5, bus["TAIL"] + 0.2)
-    rect(cell, "met2", tail_x[0] - 0.3, tail_y - 0.975, tail_x[-1] + 0.3, tail_y - 0.575)
+    rect(cell, "met2", tail_x[0] - 0.3, tail_y - 0.975, bias_x + 0.3, tail_y - 0.575)
     label(cell, "met2", "NB", tail_x[0], tail_y - 0.775)
+    jumper("VCP", bias_x - 2.145, tail_y + 0.1)
+    print("ota: input pair and tail placed", flush=True)
+
+    # draw the output mirror upright as M S S M, sources down to a VSS bar, gates joined
+    for x, kind in zip(mirror_x, MIRROR_ORDER):
+        place_upright(cell, units["sink"], x, mirror_y)
+        rect(cell, "met1", x - 0.5, vss_bar - 0.15, x + 0.5, mirror_y - 8.03)
+        if kind == "M":
+            # tie the diode's drain to its inner gate strap
+            inner = 1 if x == mirror_x[0] else -1
+            rect(cell, "met1", x + inner * 0.9, mirror_y + 7.9, x + inner * 1.39, mirror_y + 8.26)
+        else:
+            rect(cell, "met1", x - 0.5, mirror_y + 8.03, x + 0.5, sink_bar + 0.15)
+    rect(cell, "met1", inner_tap + 0.41, vss_bar - 0.15, mirror_x[-1] + 0.5, vss_bar + 0.15)
+    for left, right in zip(mirror_x, mirror_x[1:]):
+        rect(cell, "met1", left + 1.16, mirror_y - 7.98, right - 1.16, mirror_y + 7.98)
+    mirn_x = (mirror_x[2] + mirror_x[3]) / 2
+    jumper("MIRN", mirn_x, mirror_y - 4.3)
+
+    # join the sinks' drains over the mirror
+    rect(cell, "met1", mirror_x[1] - 0.5, sink_bar - 0.15, mirror_x[2] + 0.5, sink_bar + 0.15)
+
+    # draw the nmos cascode and its bias diodes above the mirror
+    place(cell, units["shift"], shift_x, small_y)
+    place(cell, units["casd"], casd_x, small_y)
+    place(cell, units["ncas"], ncas_x, small_y)
+    rect(cell, "met1", inner_tap + 0.41, small_y - 0.15, shift_x - 1.03, small_y + 0.15)
+    rect(cell, "met1", shift_x + 0.9, small_y + 0.9, shift_x + 1.26, small_y + 1.39)
+    rect(cell, "met1", shift_x + 1.03, small_y - 0.15, casd_x - 1.53, small_y + 0.15)
+    rect(cell, "met1", casd_x + 1.4, small_y + 0.1, casd_x + 1.76, small_y + 0.89)
+    rect(cell, "met1", casd_x + 1.4, small_y + 0.66, ncas_x + 0.1, small_y + 0.89)
+    rect(cell, "met1", ncas_x - 1.4, sink_bar - 0.15, ncas_x - 1.1, small_y + 0.15)
+    rect(cell, "met1", ncas_x - 1.4, small_y - 0.15, ncas_x - 0.53, small_y + 0.15)
+    jumper("VCN", casd_x, small_y - 0.485)
+    jumper("OUT", ncas_x + 0.645, small_y + 0.3)
+    print("ota: output mirror and nmos cascode placed", flush=True)
 
     # draw the lvt loads in one well with drains and gates left, sources right to VDD
-    well_top = load_y[-1] + 1.4
-    rect(cell, "nwell", load_x - 5.2, 4.4, load_x + 6.4, well_top)
-    tap_strip(cell, load_x + 5.59, 4.8, load_x + 6.0, well_top - 0.4, "n")
+    rect(cell, "nwell", *well)
+    tap_strip(cell, load_x + 5.59, 4.8, load_x + 6.0, 28.2, "n")
+    tap_strip(cell, load_x + 5.59, 28.2, pbias_x[-1] + 1.0, 28.61, "n")
     label(cell, "met1", "VDD", load_x + 5.795, 10.0)
     for y, name in zip(load_y, LOAD_ORDER):
         place(cell, units["load"], load_x, y)
@@ -454,33 +533,44 @@ def draw_ota(layout):
         drain, gate = LOAD_NETS[name]
         rect(cell, "met1", tracks[drain] - 0.16, y - 0.15, load_x - 4.53, y + 0.15)
         rect(cell, "met1", tracks[gate] - 0.16, y + 0.705, load_x - 4.48, y + 0.935)
-        via_stack(cell, tracks[drain], y, "met1", "met3")
-        via_stack(cell, tracks[gate], y + 0.82, "met1", "met3")
+        land(drain, y)
+        land(gate, y + 0.82)
 
-    # draw the output mirror, XMIRN below XSINK, sources right to the rail
-    for y, drain in zip(sink_y, ("MIRN", "OUT")):
-        place(cell, units["sink"], sink_x, y)
-        rect(cell, "met1", tracks[drain] - 0.16, y - 0.15, sink_x - 8.03, y + 0.15)
-        rect(cell, "met1", tracks["MIRN"] - 0.16, y + 0.41, sink_x - 7.98, y + 0.64)
-        via_stack(cell, tracks[drain], y, "met1", "met3")
-        via_stack(cell, tracks["MIRN"], y + 0.525, "met1", "met3")
-        rect(cell, "met1", sink_x + 8.03, y - 0.15, sink_x + 8.9, y + 0.15)
-        rect(cell, "met1", sink_x + 8.6, rail[0], sink_x + 8.9, y + 0.15)
+    # draw the pmos cascodes under the loads, gates joined on VCP
+    rect(cell, "met1", tracks["VCP"] - 0.16, pcas_y + 2.205, pcas_x[-1] + 0.48, pcas_y + 2.435)
+    land("VCP", pcas_y + 2.32)
+    for x, (source, drain), (source_y, drain_y) in zip(
+            pcas_x, (("PSRC", "OUT"), ("NSRC", "MIRN")), ((3.6, 2.9), (1.6, 1.0))):
+        place(cell, units["pcas"], x, pcas_y)
+        if x == pcas_x[0]:
+            rect(cell, "met1", tracks[source] - 0.16, source_y - 0.15, x - 0.53, source_y + 0.15)
+            land(source, source_y)
+        else:
+            jumper(source, x - 0.645, source_y)
+        jumper(drain, x + 0.645, drain_y)
 
-    # run the vertical tracks in met3 over their stubs
-    spans = {net: [] for net in tracks}
-    for y, name in zip(load_y[1:-1], LOAD_ORDER[1:-1]):
-        drain, gate = LOAD_NETS[name]
-        spans[drain].append(y)
-        spans[gate].append(y + 0.82)
-    for y, drain in zip(sink_y, ("MIRN", "OUT")):
-        spans[drain].append(y)
-        spans["MIRN"].append(y + 0.525)
-    spans["TRIMP"].append(bus["TRIMP"])
-    spans["TRIMN"].append(bus["TRIMN"])
+    # draw the cascode bias pmos upright, gates joined, pairs linked at the bottom
+    for x, top in zip(pbias_x, BIAS_ORDER):
+        place_upright(cell, units["pbias"], x, bias_y)
+        if top == "VDD":
+            rect(cell, "met1", x - 0.14, bias_y + 8.53, x + 0.14, 28.4)
+        elif top == "VCP":
+            rect(cell, "met1", x - 0.21, bias_y + 8.3, x + 0.645, bias_y + 8.76)
+        else:
+            rect(cell, "met1", x - 0.14, bias_y + 8.53, x + 0.14, bias_y + 9.45)
+            jumper("VCN", x, bias_y + 9.3)
+        rect(cell, "met1", x - 0.14, bias_y - 9.74, x + 0.14, bias_y - 8.53)
+    for left, right in zip(pbias_x, pbias_x[1:]):
+        rect(cell, "met1", left + 0.415, bias_y - 8.48, right - 0.415, bias_y + 8.48)
+    for left, right in (pbias_x[0:2], pbias_x[2:4]):
+        rect(cell, "met1", left - 0.14, bias_y - 9.74, right + 0.14, bias_y - 9.44)
+    jumper("VCP", (pbias_x[0] + pbias_x[1]) / 2, bias_y - 2.7)
+    print("ota: loads, pmos cascodes and their bias placed", flush=True)
+
+    # run the vertical tracks in met3 over their landings
     for net, x in tracks.items():
-        rect(cell, "met3", x - 0.2, min(spans[net]) - 0.2, x + 0.2, max(spans[net]) + 0.2)
-    label(cell, "met3", "OUT", tracks["OUT"], sink_y[1])
+        rect(cell, "met3", x - 0.2, min(landings[net]) - 0.2, x + 0.2, max(landings[net]) + 0.2)
+    label(cell, "met3", "OUT", tracks["OUT"], 10.0)
     print(f"ota: {cell.child_instances()} device units placed", flush=True)
     return cell
 

@@ -27,5 +27,10 @@ unit ptat_cap_unit pfet_01v8_lvt w 25 l 4 nf 36 guard 1 viagl 100 viagr 100
 unit ota_pair_unit nfet_01v8 w 20 l 2 nf 1 guard 0
 unit ota_tail_unit nfet_01v8 w 1 l 4 nf 1 guard 0
 unit ota_load_unit pfet_01v8_lvt w 1 l 9 nf 1 guard 0
-unit ota_sink_unit nfet_01v8 w 0.5 l 16 nf 1 guard 0
+unit ota_pcas_unit pfet_01v8_lvt w 4 l 1 nf 1 guard 0
+unit ota_pbias_unit pfet_01v8_lvt w 0.42 l 17 nf 1 guard 0
+unit ota_sink_unit nfet_01v8 w 2 l 16 nf 1 guard 0
+unit ota_ncas_unit nfet_01v8 w 1 l 1 nf 1 guard 0
+unit ota_casd_unit nfet_01v8 w 0.42 l 3 nf 1 guard 0
+unit ota_shift_unit nfet_01v8_lvt w 2 l 2 nf 1 guard 0
 quit -noprompt
