@@ -144,11 +144,54 @@ the loop bench), at ss_cold at -40 and 85 C, tt, and the three hot crossings:
    85 C, still short, while tt fell to 62.1 dB.
 
 A simple current-mirror OTA with this headroom reaches about 58 to 59 dB hot
-at 1.62 V, and a cascode does not fit under 0.74 V. The sizes are unchanged,
-and the shortfall stands in ``signoff/pending`` (ota_gain_hot). The
-specification's rows do not see it, because the residual offset and the
-temperature error are measured through the closed loop, and they are met at
-those crossings.
+at 1.62 V. The output source and sink are now cascoded, which fits because the
+sink's own drain sits only 0.32 to 0.45 V above VSS (see the next entry). The
+headroom bench of ``signoff/ota.toml`` on the extraction gives 84.9 dB at tt,
+86.9 dB at ss_cold and 77.8 dB at ff_hot, and every crossing gives 73.0 dB or
+more (``doc/crossings.rst``).
+
+Cascoded OTA output stage
+-------------------------
+
+The output copies feed OUT and MIRN through lvt pmos cascodes, and the sink
+through an nmos cascode. One NB unit and two long lvt diodes set the pmos
+cascode gate VCP, and a copy of that branch feeds the nmos cascode gate VCN
+through an lvt diode and a replica of the cascode. The designs below were tried
+first. Figures marked "deck" come from the headroom bench's deck run in ngspice
+with each point's header and extra prints of node voltages, and the shutdown
+figures from a DC operating point of ``tsense_analog`` with EN low.
+
+1. Both sides of the nmos mirror cascoded, the diode's cascode gate on VCN.
+   The mirror matched (systematic offset -0.01 to 0.19 mV, deck), but with NB
+   low the cascodes are off and MIRN floats between them and the pmos copies:
+   1.69 V at tt and 0.35 V at ff_hot, 85 C in the shutdown operating point.
+2. A self-biased sink, two nmos diodes stacked on the MIRN side with the
+   cascode gate on MIRN, so that every gate node rests on a diode. MIRN then
+   sits two VGS up, 1.40 V at ss_cold, which leaves the pmos cascode on that
+   side no room at 1.62 V (offset -2.8 mV, deck).
+3. A plain MIRN diode with VCN from two or three long nmos diodes. The sink's
+   drain sat at 0.15 to 0.27 V, on its saturation edge, and the offset was -1.0
+   to -3.0 mV against -0.05 to -0.51 mV before (deck). An lvt diode in the VCN
+   branch now puts the drain 0.3 V below MIRN, and the offset is -0.34 to
+   -0.59 mV.
+4. Cascodes of w 4, l 2 on bias diodes of l 17. The gain held, but the copies
+   sat at 0.34 to 0.46 V against the loads' 0.62 to 0.78 V, so the OTA lost
+   3 % of its transconductance, and the loop's unity-gain frequency fell to
+   14.9 kHz at ff_hot_low_supply (``signoff sim bench/crossings.toml loop
+   --corner ff_hot_low_supply --samples 0 --at temp=85 --schematic``). Shorter and
+   wider pmos cascodes (w 8, l 1) on l 17 diodes brought the copies to 0.40 to
+   0.52 V.
+5. That stage moved the held PG by -2.45 mV over the search at tt, -2.47 mV at
+   ss_cold and -2.36 mV at ff_hot (``signoff sim signoff/tsense.toml sensor
+   --corner tt,ss_cold,ff_hot --schematic``), against a 3 mV limit, and the
+   code moved by up to 3 LSB. With about 85 dB of gain OUT reaches 0.15 V between
+   trials, and at each preset the cascodes' larger capacitance takes its
+   charge from PG. The cascodes are now w 4, l 1 (pmos) and w 1, l 1 (nmos),
+   and the same run gives -1.34, -1.04 and -1.49 mV.
+
+The cascoded OTA loses 1 to 2 % of its transconductance to the copies' lower
+drain voltage, so the unity-gain frequency at ff_hot_low_supply is 14.95 kHz on
+the extraction against 15.2 kHz before (``doc/crossings.rst``).
 
 Calibration targets keyed by corner name
 ----------------------------------------
