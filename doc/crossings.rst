@@ -12,7 +12,11 @@ Every figure here is from ``make crossings`` on 2026-12-25 (``signoff sim
 bench/crossings.toml BENCH --corner CORNER --samples 0 --at temp=T``): the drawn
 ptat_core and ota extracted, the other blocks on the schematic with estimated
 wire loads, no mismatch, each corner at its own temperature. The calib row was
-run again after the bench was keyed by process (see below).
+run again after the bench was keyed by process (see below). The headroom and
+loop rows were run again after the OTA's output stage was cascoded, with
+``signoff sim bench/crossings.toml headroom --corner CORNER --samples 0 --at
+temp=T`` and the same command for loop, on the drawn and extracted OTA. The
+other rows are from the first run and were not repeated.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -51,26 +55,26 @@ margin for 60 dB. The other benches run the whole circuit.
      - ff_cold_high_rc
      - ff_hot_high_rc
    * - headroom: OTA gain (dB)
-     - 63.1
-     - 62.2
-     - **56.2**
-     - **59.4**
-     - 64.0
-     - 60.0
+     - 86.9
+     - 86.5
+     - 84.2
+     - 77.1
+     - 84.7
+     - 73.0
    * - headroom: common-mode margin for 60 dB (mV)
-     - 310
-     - 294
-     - none
-     - none
-     - 333
-     - 43
+     - 430
+     - 434
+     - 363 or more
+     - 362 or more
+     - 473
+     - 363 or more
    * - loop: phase margin (deg), UGF (kHz)
-     - 59.4, 31.0
-     - 64.4, 26.6
-     - 84.8, 16.4
-     - 85.0, 15.2
-     - 80.6, 29.0
-     - 83.4, 17.8
+     - 59.4, 30.7
+     - 64.5, 26.3
+     - 84.5, 16.4
+     - 84.8, **14.95**
+     - 80.5, 28.3
+     - 83.3, 17.4
    * - offset: residual (mV), code
      - -0.060, 31
      - -0.086, 31
@@ -109,14 +113,20 @@ it at typical only (6.32 uA).
 Misses
 ------
 
-The OTA's gain at its run output level falls under the 60 dB that the design
-asks at 85 C and 1.62 V: 56.2 dB at ss with low passives and 59.4 dB at ff, so
-no common mode gives 60 dB there. At ff, 1.98 V, 85 C with high passives the
-60 dB window ends 43 mV below VA. The output sink's saturation margin is what
-limits it (see the design failure "OTA gain short of 60 dB when hot at low
-supply"). The miss stands in ``signoff/pending`` as ota_gain_hot. It moves no
-row of the specification, because the benches measure the residual offset and
-the temperature error through the closed loop.
+The OTA's gain at its run output level holds 60 dB at every crossing since its
+output source and sink were cascoded (73.0 dB at ff with high passives, 85 C).
+Before, it was 56.2 dB at ss and 59.4 dB at ff hot at 1.62 V, and no common mode
+gave 60 dB there (design failures "OTA gain short of 60 dB when hot at low
+supply" and "Cascoded OTA output stage"). The common-mode sweep of the headroom
+bench runs from 0.20 V to 1.40 V, so where the 60 dB window reaches its end
+(hot, below VA) the margin is given as a lower bound.
+
+The cascoded OTA has 1 to 2 % less transconductance, so the loop's unity-gain
+frequency at fast, hot and 1.62 V is 14.95 kHz, just under the 15 kHz that the
+release is designed for (15.2 kHz before). The sensor bench at that crossing,
+run again with the cascoded OTA (``signoff sim bench/crossings.toml sensor
+--corner ff_hot_low_supply --samples 0 --at temp=85``), reads -0.10 C with the
+same CAL_DONE at 362.0 us, so the release still settles.
 
 The calib bench first failed at every crossing with "no target code for corner",
 because its target codes were keyed by the sign-off corners' names. They are now
