@@ -187,7 +187,7 @@ kit's fixed cell. The GDS goes to `build/layout` and is never committed.
 | Cell | Contents | Size | Wiring capacitance |
 |---|---|---|---|
 | `ptat_core` | 5x5 pnp array with Q1 in the centre; mirror bank in four rows (D A K B K K D, then mirrored), one series device of every unit in each row; PG capacitor on top | 164.5 x 208.0 um | 3.24 pF, 2.3 pF of it the wells to the substrate |
-| `ota` | input pair as A B B A A B B A fingers with a dummy at each end, tail row below, lvt loads and their 1:3 copies interdigitated, output mirror | 54.2 x 28.8 um | 0.17 pF |
+| `ota` | input pair as A B B A A B B A fingers with a dummy at each end, tail row below; output mirror upright as M S S M beside the pair with the nmos cascode and its bias above it, all in one substrate ring; lvt loads and their 1:3 copies interdigitated, pmos cascodes below them and their bias beside them | 75.0 x 30.0 um | 0.26 pF |
 
 Each cell has a configuration of kind analog (`signoff/ptat_core.toml`, `signoff/ota.toml`) that
 requires zero DRC errors in Magic's full rules and the kit's KLayout deck and an LVS match by
