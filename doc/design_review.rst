@@ -191,3 +191,35 @@ test or run that covers it. Runs named here are benches of
      - ``model`` (stretch row one_point_trim; resolution_c; each term's sigma
        at 85 C beside the budget). ngspice draws the XTI term apart from IS,
        so the transistor benches do not show the tie.
+   * - DR18
+     - The resistor unit of ``ptat_res`` was res_xhigh_po 8.9 um wide, a width
+       that the kit does not draw (only 0.35, 0.69, 1.41, 2.85 or 5.73 um),
+       and both DRC decks check only the minimum width.
+     - medium
+     - Each 36.65 kohm unit is two parallel strips of w 5.73 and l 207.91
+       (2,383 um2), written as repeated instances, R1 three units and R2
+       eight. The model's resistor unit run uses the same two strips.
+     - ``temperature`` at every corner (row temp_error) and ``model`` (the
+       R2/R1 term, 0.21 C at 85 C). The drawn ``ptat_res`` is not drawn yet;
+       its LVS against this schematic will then be the test of the width.
+   * - SR3
+     - With EN low, the start-up's current-sense node ALIVE sat between two
+       off devices and settled by leakage at 0.97 V at tt, where its kick
+       inverter conducts (12.2 nA with EN low at tt).
+     - medium
+     - ALIVE is pulled to VSS with EN low, as VA and VB are. Every other node
+       that sits between the rails then is a diode-connected bias node that
+       carries only leakage.
+     - ``sensor`` runs a second transient at full supply with EN low, from the
+       disabled operating point, where a floating node has settled, and prints
+       shutdown_na at every corner (project rows shutdown_current_typical, at
+       most 10 nA at tt, and shutdown_current, at most 100 nA).
+   * - SR4
+     - The benches fed IBIAS from an ideal 200 nA source, which drove the pin
+       to 99 V whenever EN was low, a condition that no MCU makes.
+     - medium
+     - Every bench that drives IBIAS feeds it from a 1:1 pmos mirror of kit
+       devices (``bench/mcu_bias.spice``), whose output stops at VDD.
+     - Every bench of ``signoff/tsense.toml`` that drives IBIAS (sensor, loop,
+       offset, calib, temperature, supply_shift, model), so every row that
+       they judge.
