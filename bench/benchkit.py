@@ -46,9 +46,33 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def analog_deck(corner, title, extra=""):
+# nets of the loop that start every operating point, from the power-up run below
+START_NETS = ["pg", "vptat", "x1.va", "x1.vb", "x1.ve2", "x1.nb", "x1.out", "x1.inp", "x1.inn",
+              "x1.trimp", "x1.trimn"]
+POWER_UP_STEP = 100e-9
+POWER_UP_STOP = 50e-6
+RAIL_MARGIN = 0.1
+
+
+def check_rails(voltages, vdd, what):
+    """Fail unless every node voltage lies within the rails."""
+    for name, value in voltages.items():
+        if not isinstance(value, float) or not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
+            raise SimulationError(f"{what}: {name} at {value} V")
+
+
+def nodeset_line(start, vdd):
+    """Nodesets at the given node voltages, which must lie within the rails."""
+    if not start:
+        raise SimulationError("no node voltages to start from")
+    check_rails(start, vdd, "start outside the rails")
+    return ".nodeset " + " ".join(f"v({name})={value:.6f}" for name, value in start.items())
+
+
+def analog_deck(corner, title, extra="", start=None):
     vdd = corner.vdd
     logic = "\n".join(f"V{name.lower()} {name} 0 0" for name in LOGIC)
+    nodesets = nodeset_line(start, vdd) if start is not None else ""
     return f"""* {title}
 .include {corner.header}
 .include {corner.netlist}
@@ -71,7 +95,7 @@ Shold PGHELD PG HOLD 0 bench_switch
 
 X1 VDD 0 EN IBIAS VPTAT D5 D4 D3 D2 D1 D0 HALF CAL PRESET CMPEN COMP PG PG tsense_analog
 {extra}
-.nodeset v(PG)={vdd - 0.85:.3f} v(x1.va)=0.67 v(x1.vb)=0.67 v(VPTAT)=0.66
+{nodesets}
 .end
 """
 
@@ -115,9 +139,29 @@ class AnalogBench:
                 vdd=corner.vdd, start=ACQUIRE_START, start_edge=ACQUIRE_START + 5e-9,
                 end=ACQUIRE_END, end_edge=ACQUIRE_END + 5e-9, reset=RESET_END,
                 reset_edge=RESET_END + 5e-9)
+
+        # Start every operating point from the loop as a power-up transient leaves it. From
+        # fixed nodesets, gmin stepping failed at ff_hot and -40 C in nearly every sample and
+        # passed through resistor voltages beyond 1e180 V, from where it can end on a false
+        # point. Nodesets hold only in the first iterations, so every result is still the
+        # circuit's own solution. Reloading the deck keeps the mismatch draw.
         self.deck.write_text(analog_deck(corner, title, extra))
         self.simulator.load(self.deck)
         self.levels = {name: 0.0 for name in LOGIC}
+        start = self.power_up()
+        self.deck.write_text(analog_deck(corner, title, extra, start))
+        self.simulator.load(self.deck)
+        self.levels = {name: 0.0 for name in LOGIC}
+
+    def power_up(self):
+        """Node voltages of the loop at code ZERO_CODE after a transient from zero."""
+        self.run_mode(ZERO_CODE)
+        self.simulator.checked(f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} uic")
+        start = {name: self.node(name) for name in START_NETS}
+        check_rails(start, self.vdd, "power-up outside the rails")
+        progress(f"{self.corner.name}: after {POWER_UP_STOP * 1e6:g} us from power-up, "
+                 f"PG {start['pg']:.4f} V, VA {start['x1.va']:.4f} V, VPTAT {start['vptat']:.4f} V")
+        return start
 
     def set_level(self, name, high):
         self.levels[name] = self.vdd if high else 0.0
@@ -146,10 +190,8 @@ class AnalogBench:
 
     def op(self):
         self.simulator.op()
-        for name in ("pg", "x1.va", "x1.vb", "vptat", "x1.out"):
-            value = self.node(name)
-            if not -0.1 <= value <= self.vdd + 0.1:
-                raise SimulationError(f"false operating point: {name} at {value:g} V")
+        check_rails({name: self.node(name) for name in START_NETS}, self.vdd,
+                    "false operating point")
 
     def node(self, name):
         return self.simulator.value(name)
