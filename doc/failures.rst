@@ -174,3 +174,49 @@ The model bench first placed its twenty OTA copies, each servoed so that OUT
 sits at PG, in one circuit. Every operating point then needed about 50 s of
 gmin stepping. Each copy now runs in a circuit of its own with its own seed,
 and the whole model bench takes about two minutes a corner.
+
+Gmin stepping in the DC search at ff_hot, -40 C
+-----------------------------------------------
+
+The command benches (temperature, offset, calib, supply_shift, model) started
+every operating point from fixed nodesets (PG at VDD - 0.85 V, VA and VB at
+0.67 V, VPTAT at 0.66 V) at every corner. From there Newton failed at nearly
+every point, and ngspice fell back to gmin stepping. At ff_hot and -40 C,
+dynamic gmin stepping failed 187 times in 56 of 60 samples, and true gmin
+stepping then finished (``signoff sim signoff/tsense.toml temperature --corner
+ff_hot --at temp=-40 --samples 60 -j 3``, extracted core). The same run with
+``--seed 2``, ``--seed 3``, ``--seed 4`` and ``--schematic`` brought the count
+to 913 failures in 286 of 300 samples. In 15 of them the stepping passed
+through a singular matrix at a node inside a res_xhigh_po unit, or through a
+resistor body voltage beyond 1e180 V, which the behavioural resistor reports as
+"out of range for ^". Where such a path ends depends on the path as well as
+on the circuit. A false operating point with VA at -0.87 V had been reported
+beyond the 20 samples of CI, but none of these 300 samples gave one, and every
+one was measured. Stepping does end on false points that lie within the rails:
+a hand run of the temperature bench's deck at ss_cold, -40 C, sample 1, code
+32, with reltol 3e-6 and itl1 5000, ended at VPTAT 0.35 V with V(VB) - V(VA)
+at -420 mV, which the rail check does not catch.
+
+The benches now run a 50 us transient from zero (``uic``) in run mode at code
+32 before the search, reload the deck with nodesets at the voltages that it
+leaves on PG, VPTAT, VA, VB, VE2, NB, OUT, INP, INN, TRIMP and TRIMN, and keep
+the mismatch draw. The nodesets hold only in ngspice's first iterations. The
+five runs above then gave no gmin stepping failure, every sample was measured,
+and a temperature run took 7.9 s on average against 13.0 s before (wall time
+of the 60-sample run at ff_hot times three cores). A power-up that ends
+outside the rails, and any operating point outside them on these nets, still
+stops the bench.
+
+Because ngspice accepts a point once a Newton step is within reltol (1e-4, or
+about 50 uV on VPTAT), the new start lands on a slightly different point than
+gmin stepping did. error_c agreed within 0.001 C in 263 of the 300 samples,
+and by 0.0029 C at worst (seed 4, sample 40023). At tt and 85 C, sample 3
+(``--corner tt --samples 3``), the temperature bench read -0.325591 C before
+and -0.323979 C after, and a run of that operating point at reltol 3e-6 lands
+within 0.1 uV of the old VPTAT and 6 uV from the new. With the benches set to
+reltol 1e-5, the new start agreed within 0.0004 C on all 60 samples of the
+first run above, but found no operating point in four of five samples at
+ss_cold and -40 C (``--corner ss_cold --at temp=-40 --samples 5``), so the
+benches keep the header's reltol. Nodesets on the core nets with INP and INN
+alone, leaving out OUT and the OTA loads, agreed within 0.001 C in the same
+runs but gave 72 gmin stepping failures in the 60 samples at ff_hot.
