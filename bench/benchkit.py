@@ -144,7 +144,7 @@ class AnalogBench:
         # fixed nodesets, gmin stepping failed at ff_hot and -40 C in nearly every sample and
         # passed through resistor voltages beyond 1e180 V, from where it can end on a false
         # point. Nodesets hold only in the first iterations, so every result is still the
-        # circuit's own solution. Reloading the deck keeps the mismatch draw.
+        # circuit's own solution, to within reltol. Reloading the deck keeps the mismatch draw.
         self.deck.write_text(analog_deck(corner, title, extra))
         self.simulator.load(self.deck)
         self.levels = {name: 0.0 for name in LOGIC}
