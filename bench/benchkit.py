@@ -53,6 +53,10 @@ POWER_UP_STEP = 100e-9
 POWER_UP_STOP = 50e-6
 RAIL_MARGIN = 0.1
 
+# A closed loop holds VB within a few mV of VA at any code, and a false point inside the rails
+# does not (one seen at ss_cold had VB 420 mV below VA)
+LOOP_ERROR_LIMIT_MV = 50.0
+
 
 def check_rails(voltages, vdd, what):
     """Fail unless every node voltage lies within the rails."""
@@ -192,6 +196,9 @@ class AnalogBench:
         self.simulator.op()
         check_rails({name: self.node(name) for name in START_NETS}, self.vdd,
                     "false operating point")
+        if not self.levels["CAL"] and abs(self.residual_mv()) > LOOP_ERROR_LIMIT_MV:
+            raise SimulationError(f"false operating point: V(VB)-V(VA) at "
+                                  f"{self.residual_mv():.1f} mV in run mode")
 
     def node(self, name):
         return self.simulator.value(name)

@@ -1,7 +1,7 @@
 import pytest
 
-from bench.benchkit import (POWER_UP_STOP, START_NETS, AnalogBench, Corner, analog_deck,
-                            check_rails, nodeset_line)
+from bench.benchkit import (LOGIC, POWER_UP_STOP, START_NETS, AnalogBench, Corner,
+                            analog_deck, check_rails, nodeset_line)
 from bench.simulator import SimulationError
 
 VDD = 1.98
@@ -50,7 +50,7 @@ def make_bench(folder, voltages):
     bench.simulator = FakeSimulator(voltages)
     bench.corner = make_corner(folder)
     bench.vdd = VDD
-    bench.levels = {}
+    bench.levels = {name: 0.0 for name in LOGIC}
     return bench
 
 
@@ -93,6 +93,19 @@ def test_false_point_raises(tmp_path):
     bench = make_bench(tmp_path, dict(LOOP, **{"x1.va": -0.87}))
     with pytest.raises(SimulationError, match="false operating point: x1.va at -0.87 V"):
         bench.op()
+
+
+def test_open_loop_inside_the_rails_raises(tmp_path):
+    # VB 420 mV below VA, every net within the rails
+    bench = make_bench(tmp_path, dict(LOOP, **{"x1.vb": LOOP["x1.va"] - 0.42}))
+    with pytest.raises(SimulationError, match="V\\(VB\\)-V\\(VA\\) at -420.0 mV"):
+        bench.op()
+
+
+def test_open_loop_passes_in_hold_mode(tmp_path):
+    bench = make_bench(tmp_path, dict(LOOP, **{"x1.vb": LOOP["x1.va"] - 0.42}))
+    bench.levels["CAL"] = VDD
+    bench.op()
 
 
 def test_point_without_a_start_net_raises(tmp_path):
