@@ -195,7 +195,9 @@ beyond the 20 samples of CI, but none of these 300 samples gave one, and every
 one was measured. Stepping does end on false points that lie within the rails:
 a hand run of the temperature bench's deck at ss_cold, -40 C, sample 1, code
 32, with reltol 3e-6 and itl1 5000, ended at VPTAT 0.35 V with V(VB) - V(VA)
-at -420 mV, which the rail check does not catch.
+at -420 mV, inside the rails. The benches now also stop on an operating point
+in run mode whose V(VB) - V(VA) exceeds 50 mV, which a closed loop never shows
+at any code.
 
 The benches now run a 50 us transient from zero (``uic``) in run mode at code
 32 before the search, reload the deck with nodesets at the voltages that it
