@@ -223,3 +223,18 @@ test or run that covers it. Runs named here are benches of
      - Every bench of ``signoff/tsense.toml`` that drives IBIAS (sensor, loop,
        offset, calib, temperature, supply_shift, model), so every row that
        they judge.
+   * - SR5
+     - The command benches started every operating point from fixed nodesets
+       at every corner. At ff_hot and -40 C gmin stepping failed in 56 of 60
+       samples and passed through resistor body voltages beyond 1e180 V, and
+       a point found that way depends on the stepping's path. A false point
+       with VA at -0.87 V had been seen beyond CI's 20 samples.
+     - medium
+     - Each bench first runs a 50 us transient from zero in run mode and
+       starts every operating point from the voltages that it leaves on the
+       loop's nets. A power-up or an operating point outside the rails still
+       stops the bench.
+     - ``temperature`` at ff_hot and -40 C over 300 samples (five seeds of 60,
+       outside CI) gave no gmin stepping failure and every sample measured
+       (design failure "Gmin stepping in the DC search at ff_hot, -40 C");
+       every command bench of ``signoff/tsense.toml`` in CI.
