@@ -12,13 +12,14 @@ trim is stored, and one conversion from VPTAT to temperature serves every part.
 Using the sensor
 ----------------
 
-1. Supply VDD (1.62 to 1.98 V), a 100 kHz CLK and a 200 nA IBIAS, with EN low while VDD ramps.
+1. Supply VDD (1.62 to 1.98 V), a 100 kHz CLK and a 200 nA IBIAS from a pmos mirror output, with EN
+   low while VDD ramps.
 2. Raise EN. The sensor starts, calibrates and raises CAL_DONE 36 CLK cycles later (360 us).
 3. After CAL_DONE, reset your 5 pF sampling capacitor to 0 V and connect it to VPTAT for 20 us.
 4. Convert the reading with ``tsense.convert.temperature`` (``tsense/convert.py``, constants in
    ``tsense/convert.json``).
-5. Lower EN to stop the sensor. It then draws only leakage, and the next rising edge of EN
-   calibrates again.
+5. Lower EN to stop the sensor. Every node then sits at a rail or on a diode, so the sensor draws
+   only leakage (1.5 nA at tt), and the next rising edge of EN calibrates again.
 
 The sampling gate in the benches is 2.0 kohm at tt and 27 C. VPTAT's own output resistance, about
 300 kohm, sets the settling of the 5 pF, so any gate up to about 20 kohm gives the same reading
@@ -54,7 +55,8 @@ Ports
    * - IBIAS
      - input
      - 200 nA into the pin
-     - Bias reference, counted in the supply current
+     - Bias reference, counted in the supply current. Feed it from a current source whose compliance
+       ends at VDD, such as a pmos mirror output, because the sensor opens the pin while EN is low
    * - VPTAT
      - output
      - 0.52 V at -40 C, 0.66 V at 27 C, 0.79 V at 85 C
@@ -96,7 +98,7 @@ A calibration runs after every rising edge of EN, counted in CLK cycles.
      - CAL_DONE is high and the code is held.
 
 EN to CAL_DONE is 36 cycles (360 us at 100 kHz). With EN at the end of a 10 us supply ramp, CAL_DONE
-comes at 362 us at every corner. The held gate voltage PG moves by at most 1.6 mV over the search,
+comes at 362 us at every corner. The held gate voltage PG moves by at most 1.9 mV over the search,
 because the preset joins OUT to PG for only about 0.2 us at each trial edge.
 
 .. image:: calibration_tt.png
@@ -107,7 +109,7 @@ side of the held PG at each trial, and the code settles bit by bit (``doc/plot_c
 Characteristics
 ---------------
 
-Every figure in this table is from the clean-clone CI run of commit 9f01037 on 2026-12-25 (``bash
+Every figure in this table is from the clean-clone CI run of commit 38edfcd on 2026-12-25 (``bash
 .ci/run``, which runs ``signoff run`` on ``signoff/tsense.toml``, ``signoff/ptat_core.toml`` and
 ``signoff/ota.toml``), and every row there passed. The source column says what was simulated:
 "extracted" is the drawn ptat_core and ota from their capacitance-only extraction, with the other
@@ -127,27 +129,27 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Temperature error, untrimmed
      - -40, 27 and 85 C, three corners, 20 samples each
      - within 3 C
-     - -1.55 to 2.00 C
+     - -1.80 to 2.22 C
      - extracted
    * - Temperature error, whole circuit from power-up
      - tt, ss_cold, ff_hot, no mismatch
      - within 3 C
-     - -0.45 to 0.31 C
+     - -0.22 to 0.26 C
      - extracted
    * - Temperature error after a 30 us disable
      - three corners
      - within 3 C
-     - -0.45 to 0.31 C
+     - -0.22 to 0.26 C
      - extracted
    * - Indicated-temperature shift, 1.62 to 1.98 V
      - 27 C, three corners
      - within 1.5 C
-     - -0.70 to 0.29 C
+     - 0.185 to 0.190 C
      - extracted
    * - Residual offset after calibration
      - three corners, 20 samples each
      - within 0.5 mV
-     - -0.137 to 0.142 mV
+     - -0.153 to 0.121 mV
      - extracted
    * - Calibration code, transient less DC search
      - three corners, an offset mid-code and one a quarter LSB below a boundary
@@ -157,7 +159,7 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Held PG drift over the search
      - three corners
      - within 3 mV
-     - -0.52 to 1.63 mV
+     - -1.86 to -1.24 mV
      - extracted
    * - CAL_DONE after the start of a 10 us supply ramp
      - three corners
@@ -167,27 +169,37 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Supply current after calibration, IBIAS included
      - tt, 1.8 V, 27 C
      - at most 8 uA (stretch 4 uA)
-     - 6.32 uA
+     - 6.49 uA
+     - extracted
+   * - Supply current with EN low
+     - tt; three corners
+     - at most 10 nA at tt, 100 nA at every corner
+     - 1.52 nA at tt; 1.28 to 44.8 nA
+     - extracted
+   * - Energy of one reading, EN to the end of the acquisition
+     - tt; three corners
+     - none
+     - 4.58 nJ at tt; 3.35 to 6.17 nJ
      - extracted
    * - Loop phase margin
      - -40 and 85 C, three corners
      - at least 55 degrees
-     - 59.4 to 85.0 degrees
+     - 59.3 to 84.8 degrees
      - extracted
    * - OTA input common-mode margin for 60 dB
      - ss, 1.62 V, -40 C
      - at least 0 mV
-     - 310 mV
+     - 430 mV
      - extracted ota
    * - Model less transistors, temperature error
      - tt, no mismatch, -40, 27 and 85 C
      - within 0.5 C
-     - 0.008 C
+     - 0.010 C
      - model and extracted
    * - Temperature error after a one-point trim at 27 C, three sigma
      - 200 model samples, each corner
      - at most 1 C (stretch)
-     - 1.45 to 1.48 C, not met
+     - 1.40 to 1.46 C, not met
      - model
    * - Resolution, rms
      - tt, 5 pF and the sampling gate, 1 Hz to 100 MHz
@@ -221,9 +233,9 @@ Stability
 ---------
 
 The loop is the OTA driving the mirror gates, with the core's VB and VA as its inputs. Its slowest
-point is ss_cold at -40 C, where the loop crosses unity at 31.0 kHz with 59.4 degrees of margin
-(``doc/plot_loop.py``, same run). Hot, the margin is 83 to 85 degrees with the unity-gain frequency
-above 15 kHz, which the release needs to settle.
+point is ss_cold at -40 C, where the loop crosses unity at 30.4 kHz with 59.3 degrees of margin
+(``doc/plot_loop.py``, same run). Hot, the margin is 83 to 85 degrees, and the unity-gain frequency
+falls to 14.9 kHz at ff_hot, just under the 15 kHz that the release is designed for.
 
 .. image:: loop_ss_cold.png
 
@@ -242,12 +254,13 @@ Drawn core
 ----------
 
 The pnp array and the mirror bank (``ptat_core``, 164.5 x 221.4 um) and the OTA (``ota``,
-54.2 x 28.8 um) are drawn by ``layout/core.py``. Both pass Magic's full DRC rules and the kit's
+75.0 x 30.0 um) are drawn by ``layout/core.py``. Both pass Magic's full DRC rules and the kit's
 KLayout deck with zero errors and match their schematics in netgen. The 5x5 pnp array sits in a
 ring of 24 dummy units with every terminal on VSS, so every active unit has the same neighbours.
 The mirror bank puts one series device of every unit in each of four rows, alternate rows
 mirrored, so the A, B and K units share one centroid, and the OTA's input pair is drawn as
-A B B A A B B A fingers.
+A B B A A B B A fingers. The OTA's output source and sink are cascoded, biased from NB copies
+inside the cell, so its gain at the run output level stays above 60 dB hot at 1.62 V.
 
 .. image:: ptat_core_layout.png
 
@@ -263,11 +276,10 @@ Limitations
 
 Note the following before you design the sensor in:
 
-- The OTA's gain at its run output level falls to 56 to 59 dB at 85 C and 1.62 V, below the 60 dB
-  that the design aims at. The residual offset and the temperature error are measured through the
-  closed loop and are met there (``doc/crossings.rst``).
-- The supply current reaches 7.9 uA at ff, 85 C, close to the 8 uA that the specification gives at
-  tt only.
+- The supply current reaches 8.1 uA at ff, 1.98 V, 85 C, above the 8 uA that the specification
+  gives at tt only, and the current with EN low reaches 45 nA there.
+- The loop's unity-gain frequency is 14.9 kHz at ff, 85 C, just under the 15 kHz that the release
+  is designed for. Every whole-circuit figure is met there.
 - The one-point trim is not a way to reach 1 C. The model gives about 1.45 C at three sigma after a
   trim at 27 C, because each enable's residual offset is new and the trim removes the pnp's
   saturation-current error at 27 C only.

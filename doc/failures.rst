@@ -260,7 +260,10 @@ with the kit's combined library at 27 C). The larger area lowers a unit's spread
 from 0.119 % to 0.081 % and the R2/R1 term at 85 C from 0.31 C to 0.21 C
 (``signoff sim signoff/tsense.toml model --corner tt -j 3``). The strips add
 capacitance, and the loop bench at ss_cold and -40 C gave 59.0 degrees of phase
-margin against 59.4 degrees before.
+margin against 59.4 degrees before. In the CI run of commit 38edfcd, whose
+benches also carry the new bias mirror and so draw in another order, the unit's
+spread read 0.112 % and the R2/R1 term 0.29 C. Forty draws resolve a spread only
+to about 11 %, so neither run settles the gain from the larger area.
 
 Gmin stepping in the DC search at ff_hot, -40 C
 -----------------------------------------------

@@ -22,76 +22,85 @@ closed with the offset nulled and CAL_DONE rises. No part-specific trim is store
 ## Results
 
 Every figure below is from the clean-clone CI run (`bash .ci/run`, which calls `make test`) of
-commit 9f01037 on 2026-12-25, in which `signoff run` gave SIGNOFF PASS on all three configurations.
+commit 38edfcd on 2026-12-25, in which `signoff run` gave SIGNOFF PASS on all three configurations.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 85 C, low R and C). Rows with samples use 20 fixed-seed mismatch samples at each corner. The source
 column says what was simulated: "extracted core" is the drawn `ptat_core` and `ota` from their
 extraction (capacitance only), with the other blocks on the schematic and their estimated wire
-loads, which sit on the nets between blocks and stay until the top level is drawn.
+loads, which sit on the nets between blocks and stay until the top level is drawn. Every bench
+feeds IBIAS from a 1:1 pmos mirror of kit devices (`bench/mcu_bias.spice`), as an MCU does, so the
+pin stops at VDD while EN is low.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, whole circuit from power-up, typical | within 3 C | -0.010 C | tt | extracted core | met |
-| Temperature error, whole circuit from power-up | within 3 C | -0.453 C | ff_hot | extracted core | met |
+| Temperature error, whole circuit from power-up, typical | within 3 C | -0.012 C | tt | extracted core | met |
+| Temperature error, whole circuit from power-up | within 3 C | 0.258 C | ss_cold | extracted core | met |
 | CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | extracted core | met |
-| Temperature error after a 30 us disable (project row) | within 3 C | -0.453 C | ff_hot | extracted core | met |
+| Temperature error after a 30 us disable (project row) | within 3 C | 0.258 C | ss_cold | extracted core | met |
 | Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | extracted core | met |
-| PG drift over the search (project row) | within 3 mV | -0.52 to 1.63 mV | tt | extracted core | met |
-| Largest PG move in the calibration transient (project row) | at most 3 mV | 0.67 to 1.16 mV | ss_cold | extracted core | met |
-| Supply current after calibration | at most 8 uA | 6.32 uA | tt | extracted core | met |
-| Supply current, stretch | at most 4 uA | 6.32 uA | tt | extracted core | missed (stretch) |
-| Residual OTA offset, DC search | within 0.5 mV | 0.142 mV | ff_hot sample 19 | extracted core | met |
+| PG drift over the search (project row) | within 3 mV | -1.86 mV | ff_hot | extracted core | met |
+| Largest PG move in the calibration transient (project row) | at most 3 mV | 1.55 mV | tt | extracted core | met |
+| Supply current after calibration | at most 8 uA | 6.49 uA | tt | extracted core | met |
+| Supply current, stretch | at most 4 uA | 6.49 uA | tt | extracted core | missed (stretch) |
+| Supply current with EN low, typical (project row) | at most 10 nA | 1.52 nA | tt | extracted core | met |
+| Supply current with EN low (project row) | at most 100 nA | 44.8 nA | ff_hot | extracted core | met |
+| Residual OTA offset, DC search | within 0.5 mV | -0.153 mV | ff_hot sample 11 | extracted core | met |
 | Calibration transient code less DC code | 0 | 0 | every corner | extracted core | met |
 | Calibration code less DC code, offset a quarter LSB below a boundary (project row) | 0 | 0 | every corner | extracted core | met |
-| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | 2.00 C | ss_cold, -40 C, sample 6 | extracted core | met |
-| Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | -0.697 C | ff_hot | extracted core | met |
-| Loop phase margin at -40 and 85 C | at least 55 deg | 59.4 deg | ss_cold, -40 C | extracted core | met |
-| OTA input common-mode margin | at least 0 mV | 310 mV | ss_cold | extracted ota | met |
-| Model less transistors, temperature error at typical | within 0.5 C | 0.008 C | tt | model and extracted core | met |
-| Temperature error after a one-point trim at 27 C, three sigma | at most 1 C | 1.48 C | ff_hot | model | missed (stretch) |
+| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | 2.22 C | ss_cold, -40 C, sample 19 | extracted core | met |
+| Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | 0.190 C | ff_hot | extracted core | met |
+| Loop phase margin at -40 and 85 C | at least 55 deg | 59.3 deg | ss_cold, -40 C | extracted core | met |
+| OTA input common-mode margin | at least 0 mV | 430 mV | ss_cold | extracted ota | met |
+| Model less transistors, temperature error at typical | within 0.5 C | 0.010 C | tt | model and extracted core | met |
+| Temperature error after a one-point trim at 27 C, three sigma | at most 1 C | 1.46 C | tt | model | missed (stretch) |
 | Failures in the logic bench | 0 | 0 | RTL | RTL in Verilator | met |
 | Unknown outputs after reset | 0 | 0 | RTL | RTL in Icarus | met |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 4.31 ns | slow | routed FSM | met |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.160 ns | fast | routed FSM | met |
 | Routing, DRC and antenna violations | 0 | 0 | | routed FSM | met |
 | K to A ratio of the drawn mirror bank (`signoff/ptat_core.toml`) | 2.97 to 3.03 | 3.0024 | ss_cold | extracted ptat_core | met |
-| OTA gain at the run output level (`signoff/ota.toml`) | at least 60 dB | 61.2 dB | ff_hot | extracted ota | met |
+| OTA gain at the run output level (`signoff/ota.toml`) | at least 60 dB | 77.8 dB | ff_hot | extracted ota | met |
+
+The supply current with EN low is taken from a second transient of the sensor bench, at full
+supply with EN held low, which starts from the disabled operating point, so a node that floats with
+EN low has settled by leakage there. The same bench prints the energy of one reading, from EN to
+the end of the acquisition: 4.58 nJ at tt (3.35 nJ at ss_cold, 6.17 nJ at ff_hot).
 
 The loop's phase margin at ss_cold and -40 C reads the same from its Bode plot
 (`doc/loop_ss_cold.png`, drawn by `doc/plot_loop.py` from that run's loop bench): the gain crosses
-0 dB at 31.0 kHz, where the phase is -120.6 degrees. On the schematic the same point gave
-60.4 degrees.
+0 dB at 30.4 kHz. At ff_hot and 85 C the unity-gain frequency is 14.9 kHz, just under the 15 kHz
+that the release is designed for, and the release still settles there (`signoff/pending` lists it
+as loop_ugf_crossing).
 
 The temperature rows use the conversion in `tsense/convert.json`, fitted by `bench/fit_convert.py`
-at tt without mismatch on the schematic (the file names its run). `signoff/pending` lists every
-figure that is still short of its aim, with its reason; CI prints it after the sign-off.
+at tt without mismatch on the schematic (the file names its run). It was fitted again after the
+OTA's output was cascoded and the resistor units were made legal, because the typical VPTAT rose
+by 0.6 to 0.8 mV over the range (the calibration's held code at tt moved from 32 to 30).
+`signoff/pending` lists every figure that is still short of its aim, with its reason; CI prints it
+after the sign-off.
 
-### Mismatch spread, schematic, extraction and model
+### Mismatch spread, extraction and model
 
 The stretch row temp_error_sigma prints the sigma of the untrimmed temperature error over the 20
-samples. The extracted column is from the CI run above, the schematic column from
-`signoff sim signoff/tsense.toml temperature --schematic` on the same commit, and the model column
-is the model bench's sigma over its own 200 samples at the same corner (`sigma_untrimmed_*_c`).
-Both circuit columns use the same seeds, but the extracted netlist is flat and renumbered, and the
-OTA's input devices are four fingers each. The samples do not match one for one (tt, -40 C,
-sample 1 reads 0.41 C on the schematic and -0.19 C on the extraction), so the two sides draw
-different mismatch for the same seed, and a difference between them is first a change of sample
-draws, not of the design.
+samples. The extracted column is from the CI run above, and the model column is the model bench's
+sigma over its own 200 samples at the same corner in that run (`sigma_untrimmed_*_c`). The two
+sides cannot share mismatch draws, so they agree only in spread. The schematic was last run over
+the same samples before the OTA's output stage and the resistor units changed, and that run was
+not repeated.
 
-| Corner | Temperature | Schematic, 20 samples | Extracted core, 20 samples | Model, 200 samples |
-|---|---|---|---|---|
-| tt | -40 C | 0.60 C | 0.70 C | 0.66 C |
-| tt | 27 C | 0.68 C | 0.79 C | 0.67 C |
-| tt | 85 C | 0.66 C | 0.85 C | 0.75 C |
-| ss_cold | -40 C | 0.74 C | 0.88 C | 0.74 C |
-| ss_cold | 27 C | 0.62 C | 0.79 C | 0.75 C |
-| ss_cold | 85 C | 0.65 C | 0.76 C | 0.89 C |
-| ff_hot | -40 C | 0.46 C | 0.76 C | 0.60 C |
-| ff_hot | 27 C | 0.49 C | 0.63 C | 0.63 C |
-| ff_hot | 85 C | 0.62 C | 0.73 C | 0.75 C |
+| Corner | Temperature | Extracted core, 20 samples | Model, 200 samples |
+|---|---|---|---|
+| tt | -40 C | 0.71 C | 0.66 C |
+| tt | 27 C | 0.65 C | 0.70 C |
+| tt | 85 C | 0.52 C | 0.83 C |
+| ss_cold | -40 C | 0.82 C | 0.72 C |
+| ss_cold | 27 C | 0.69 C | 0.73 C |
+| ss_cold | 85 C | 0.66 C | 0.86 C |
+| ff_hot | -40 C | 0.62 C | 0.61 C |
+| ff_hot | 27 C | 0.62 C | 0.66 C |
+| ff_hot | 85 C | 0.60 C | 0.71 C |
 
-The worst single sample is 2.16 C on the schematic and 2.00 C on the extraction, both at ss_cold,
--40 C, sample 6.
+The worst single sample on the extraction is 2.22 C, at ss_cold, -40 C, sample 19.
 
 ## Model
 
@@ -104,7 +113,7 @@ and reads it through the 2 kohm gate onto 5 pF for 20 us. The design's 24, K = 3
 resistor units are its own constants, so a netlist that departs from the design shows as
 disagreement. The bench takes the rest from short runs at the same corner through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: a pnp unit's VBE against emitter current at -40, 27,
-30 and 85 C, one four-device mirror unit, one resistor unit, and the OTA with its DAC and bias
+30 and 85 C, one four-device mirror unit, one resistor unit (two 5.73 um strips), and the OTA with its DAC and bias
 (offset at code 100000, LSB and the half cell's step). Forty mismatch draws of each unit and twenty
 of the OTA give the spreads. The model replays the FSM's six trials on its own offset and LSB, with
 a fresh search at each enable, and keeps the kit's tie of the pnp's XTI to its saturation-current
@@ -121,24 +130,28 @@ In the CI run above the model bench gave, at tt:
 | Q1:Q2 beta | 0.17 C | 0.10 C |
 | Mirror A:B | 0.20 C | 0.16 C |
 | Mirror K | 0.30 C | 0.40 C |
-| R2/R1 | 0.30 C | 0.31 C |
+| R2/R1 | 0.30 C | 0.29 C |
 | Residual offset | 0.32 C | 0.30 C |
-| Total | 0.75 C | 0.75 C |
+| Total | 0.75 C | 0.83 C |
 
 The K term is over its budget because a mirror unit's current spreads by 0.12 % at 27 C in the
-unit draws, against the 0.084 % of the plan, and the total stays at 0.75 C because the
-saturation-current term is lower than budgeted. At ss_cold the total is 0.89 C at 85 C. The model
-agrees with the whole circuit within 0.008 C at tt (0.049 C at ss_cold and 0.0003 C at ff_hot).
-A one-point trim leaves 1.45 to 1.48 C at three sigma, so the stretch row stays unmet. The
+unit draws, against the 0.084 % of the plan, and the total of the 200 samples is 0.83 C against
+the plan's 0.75 C (0.86 C at ss_cold, 0.71 C at ff_hot, all at 85 C). The worst of the circuit's
+20 samples stays at 2.22 C against the 3 C limit. A resistor unit spreads by 0.112 % in that run's
+40 draws; the two-strip unit has 1.65 times the area of the earlier 8.9 um strip, which predicts
+0.093 %, and 40 draws resolve a spread only to about 11 %. The model agrees with the whole circuit
+within 0.010 C at tt (0.065 C at ss_cold and 0.002 C at ff_hot). A one-point trim leaves 1.40 to
+1.46 C at three sigma, so the stretch row stays unmet. The
 resolution, from .noise of the closed loop with the sampling gate and the 5 pF in the deck over
 1 Hz to 100 MHz, is 0.11 C rms; it is an estimate, because ngspice has no periodic noise analysis.
-The log of that run shows that a res_xhigh_po unit makes only 3.2 % of its thermal noise in
+The log of that run shows that a res_xhigh_po unit makes only 2.7 % of its thermal noise in
 ngspice, so the noise deck adds 4kT/R current noise across R1 and R2.
 
 Note that ngspice draws the pnp's XTI apart from its saturation current in the unit runs, so the
 transistor benches do not show the kit's tie, while the model keeps it. The planted fault
 `tests/faults/model_q2_unit_open.patch` leaves one Q2 unit off VE2 in layout and schematic alike;
-the transistors then read 3.2 to 4.8 C low, and model_agreement fails.
+in that CI run the transistors then read 3.1 to 4.9 C low, agreement_c is 4.82 C, and
+model_agreement fails.
 
 ## Logic and flow
 
@@ -200,25 +213,28 @@ and `doc/ota_layout.png` were drawn by `layout/plot.py` (for example
 
 | Bench | Kind | What it runs | Runs in CI | Time in CI |
 |---|---|---|---|---|
-| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading | 3 | 70 s |
-| offset | command | six-code DC search as the FSM walks it | 60 | 48 s |
-| calib | command | DC search and the FSM's transient on two known offsets | 3 | 97 s |
-| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 282 s |
-| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 17 s |
-| loop | deck | Middlebrook's double injection at the run switch | 6 | 6 s |
-| headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 3 s |
-| model | command | unit runs, mismatch draws, noise and whole-circuit search, then the model | 3 | 130 s |
-| logic | command | Verilator bench and Icarus reset test of the FSM | 1 | 9 s |
-| flow | command | stock OpenROAD flow of the FSM, then its timing | 1 | 71 s |
+| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading; then 40 us at full supply with EN low | 3 | 62 s |
+| offset | command | six-code DC search as the FSM walks it | 60 | 63 s |
+| calib | command | DC search and the FSM's transient on two known offsets | 3 | 66 s |
+| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 229 s |
+| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 23 s |
+| loop | deck | Middlebrook's double injection at the run switch | 6 | 8 s |
+| headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 7 s |
+| model | command | unit runs, mismatch draws, noise and whole-circuit search, then the model | 3 | 160 s |
+| logic | command | Verilator bench and Icarus reset test of the FSM | 1 | 7 s |
+| flow | command | stock OpenROAD flow of the FSM, then its timing | 1 | 67 s |
 | mirror_ratio | deck | drawn ptat_core alone: K to A and B to A current ratios | 3 | under 4 s |
 | headroom (ota) | deck | drawn ota alone, as headroom, at each corner's run levels | 3 | under 3 s |
 
-Every analog bench above runs on the extracted core. Each time is the span between the first and
-last file that the bench wrote in the clean-clone CI run of commit 9f01037 on 2026-12-25 (8 cores),
-where the benches share the cores, so the times overlap. In that run the spec check of
-`signoff/tsense.toml` took 466 s and its three planted faults 116 s, and `signoff/ptat_core.toml`
-and `signoff/ota.toml` with DRC, LVS, extraction, their rows and the layout fault took under 30 s
-together. The whole `.ci/run` took about 10 minutes.
+Every analog bench above runs on the extracted core. The command benches start every operating
+point from the voltages that a 50 us transient from power-up leaves on the loop's nets, because
+from fixed nodesets ngspice's gmin stepping failed in nearly every sample at ff_hot and -40 C
+(design failure "Gmin stepping in the DC search at ff_hot, -40 C"). Each time is the span between
+the first and last file that the bench wrote in the clean-clone CI run of commit 38edfcd on
+2026-12-25 (8 cores), where the benches share the cores, so the times overlap. In that run the
+spec check of `signoff/tsense.toml` took 456 s and its three planted faults 155 s, and
+`signoff/ptat_core.toml` and `signoff/ota.toml` with DRC, LVS, extraction, their rows and the
+layout fault took under 40 s together. The whole `.ci/run` took 10 minutes 51 seconds.
 
 The documents in `doc/` cover the design review (`doc/design_review.rst`), the design failures met on
 the way (`doc/failures.rst`), the crossings (`doc/crossings.rst`) and the datasheet
