@@ -55,6 +55,15 @@ def average(time, values, start, stop):
     return area / (stop - start)
 
 
+def energy(time, volts, amps, start, stop):
+    """Energy delivered from start to stop by a supply at volts sourcing amps."""
+    if len(volts) != len(amps):
+        raise ValueError(f"voltage and current differ in length ({len(volts)}, {len(amps)})")
+    _check(time, volts)
+    power = [voltage * current for voltage, current in zip(volts, amps)]
+    return average(time, power, start, stop) * (stop - start)
+
+
 def code_from_levels(levels, vdd):
     """Binary code from bit voltages given MSB first; a level between the rails fails."""
     if not levels:

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench.pgdrift import hold_window, pg_drift  # noqa: E402
 from tsense.convert import temperature  # noqa: E402
-from bench.measure import average, code_from_levels, first_crossing, value_at  # noqa: E402
+from bench.measure import average, code_from_levels, energy, first_crossing, value_at  # noqa: E402
 from bench.waveform import read_columns  # noqa: E402
 
 ACQUISITION_END = 400e-6
@@ -46,8 +46,7 @@ def main():
 
     # energy of one reading, from EN to the end of the acquisition
     enabled = first_crossing(time, columns["v(en)"], vdd / 2, rising=True)
-    power = [volts * current for volts, current in zip(columns["v(sup)"], supply)]
-    energy = average(time, power, enabled, ACQUISITION_END) * (ACQUISITION_END - enabled)
+    reading_energy = energy(time, columns["v(sup)"], supply, enabled, ACQUISITION_END)
 
     # supply current with EN low, from the run that starts at the disabled operating point
     shutdown = read_columns(folder / "shutdown.txt")
@@ -64,7 +63,7 @@ def main():
     print(f"cal_done_us = {cal_done * 1e6:.3f}")
     print(f"idd_ua = {idd * 1e6:.4f}")
     print(f"shutdown_na = {shutdown_current * 1e9:.4f}")
-    print(f"reading_energy_nj = {energy * 1e9:.4f}")
+    print(f"reading_energy_nj = {reading_energy * 1e9:.4f}")
     print(f"code = {code}")
     print(f"vptat_sampled_v = {sampled:.6f}")
     print(f"temp_error_c = {error:.4f}")

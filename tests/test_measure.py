@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bench.measure import average, code_from_levels, first_crossing, resistance, value_at
+from bench.measure import average, code_from_levels, energy, first_crossing, resistance, value_at
 
 
 def ramp(start, stop, points=101):
@@ -94,3 +94,34 @@ def test_resistance_with_current_against_the_voltage_fails():
 def test_resistance_of_garbled_readings_fails(voltage, current):
     with pytest.raises(ValueError):
         resistance(voltage, current)
+
+
+def test_energy_of_a_constant_supply():
+    time = ramp(0.0, 20e-6)
+    volts = [1.8] * len(time)
+    amps = [1e-6] * len(time)
+    assert energy(time, volts, amps, 5e-6, 15e-6) == pytest.approx(18e-12, rel=1e-9)
+
+
+def test_energy_follows_a_current_step():
+    time = ramp(0.0, 20e-6, points=2001)
+    volts = [1.8] * len(time)
+    amps = [2e-6 if t >= 10e-6 else 1e-6 for t in time]
+    early = energy(time, volts, amps, 0.0, 10e-6)
+    late = energy(time, volts, amps, 10e-6, 20e-6)
+    assert early == pytest.approx(18e-12, rel=1e-3)
+    assert late == pytest.approx(36e-12, rel=1e-3)
+
+
+def test_energy_with_reversed_window_fails():
+    time = ramp(0.0, 20e-6)
+    with pytest.raises(ValueError):
+        energy(time, [1.8] * len(time), [1e-6] * len(time), 15e-6, 5e-6)
+
+
+def test_energy_with_missing_or_garbled_samples_fails():
+    time = ramp(0.0, 20e-6)
+    with pytest.raises(ValueError):
+        energy(time, [1.8] * len(time), [1e-6] * (len(time) - 1), 5e-6, 15e-6)
+    with pytest.raises(ValueError):
+        energy(time, [1.8] * (len(time) - 1) + [math.nan], [1e-6] * len(time), 5e-6, 15e-6)
