@@ -14,7 +14,7 @@ netlists:
 	$(PYTHON) spice/gen_ptat_core.py
 	$(PYTHON) spice/gen_dac.py
 
-# Draw ptat_core and ota into build/layout
+# Draw the analog leaves into build/layout
 layout:
 	$(PYTHON) layout/core.py
 

@@ -1,4 +1,5 @@
 # Analog core layout
+import argparse
 import os
 import subprocess
 from pathlib import Path
@@ -588,12 +589,22 @@ def draw_ota(layout):
     return cell
 
 
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota}
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cells", nargs="*", help="cells to draw, every cell if none")
+    args = parser.parse_args()
+    unknown = sorted(set(args.cells) - set(DRAWINGS))
+    if unknown:
+        parser.error(f"no drawing for {' '.join(unknown)}")
+
     make_units()
-    for draw in (draw_ptat_core, draw_ota):
+    for name in args.cells or DRAWINGS:
         layout = db.Layout()
         layout.dbu = 0.001
-        cell = draw(layout)
+        cell = DRAWINGS[name](layout)
         path = OUTPUT / f"{cell.name}.gds"
         layout.write(str(path))
         box = cell.dbbox()
