@@ -18,6 +18,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20),
+    "via3": (70, 44), "met4": (71, 20),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
 }
 
@@ -589,7 +590,161 @@ def draw_ota(layout):
     return cell
 
 
-DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota}
+# calsw
+# Devices in column order, a pmos row over an nmos row and no two in one column:
+# name, row, unit, drain, gate, source
+CALSW_DEVICES = [
+    ("MCP", "p", "pswitch", "CALB", "CAL", "VDD"),
+    ("MCN", "n", "nswitch", "CALB", "CAL", "VSS"),
+    ("MRBP", "p", "pswitch", "INP", "CAL", "VB"),
+    ("MRBN", "n", "nswitch", "INP", "CALB", "VB"),
+    ("MCAP", "p", "pswitch", "INP", "CALB", "VA"),
+    ("MCAN", "n", "nswitch", "INP", "CAL", "VA"),
+    ("MNAP", "p", "pswitch", "INN", "VSS", "VA"),
+    ("MNAN", "n", "nswitch", "INN", "VDD", "VA"),
+    ("MRP", "p", "plong", "OUT", "CAL", "PG"),
+    ("MRN", "n", "nlong", "OUT", "CALB", "PG"),
+    ("MSP", "p", "plong", "OUT", "PULSEB", "PG"),
+    ("MSN", "n", "nlong", "OUT", "PULSE", "PG"),
+    ("MBP", "p", "pswitch", "PULSEB", "PULSE", "VDD"),
+    ("MBN", "n", "nswitch", "PULSEB", "PULSE", "VSS"),
+    ("MOP2", "p", "pswitch", "PULSE", "DELAYB", "NOR1"),
+    ("MON2", "n", "nswitch", "PULSE", "DELAYB", "VSS"),
+    ("MOP1", "p", "pswitch", "NOR1", "PRESETB", "VDD"),
+    ("MON1", "n", "nswitch", "PULSE", "PRESETB", "VSS"),
+    ("MPP", "p", "pswitch", "PRESETB", "PRESET", "VDD"),
+    ("MPN", "n", "nswitch", "PRESETB", "PRESET", "VSS"),
+    ("MQP", "p", "pslow", "DELAYB", "DELAY", "VDD"),
+    ("MQN", "n", "nslow", "DELAYB", "DELAY", "VSS"),
+    ("MDP", "p", "pswitch", "DELAY", "PRESET", "VDD"),
+    ("MDN", "n", "nswitch", "DELAY", "PRESET", "STARVE"),
+    ("MDB", "n", "nstarve", "STARVE", "NB", "VSS"),
+]
+CALSW_PORTS = ["VA", "VB", "PG", "OUT", "INP", "INN", "NB", "CAL", "PRESET"]
+RISER = 0.2
+JOG = 0.45
+COLUMN_GAP = 0.3
+CHANNEL_PITCH = 0.6
+
+
+def terminals(child):
+    """Find a kit device unit's first-metal source, gate and drain shapes, left to right."""
+    index = child.layout().layer(*LAYERS["met1"])
+    boxes = sorted((shape.dbbox() for shape in child.shapes(index).each()), key=lambda box: box.center().x)
+    if len(boxes) != 3:
+        raise RuntimeError(f"{child.name}: expected three first-metal shapes, found {len(boxes)}")
+    return dict(zip(("source", "gate", "drain"), boxes))
+
+
+def riser_offset(shapes, terminal):
+    """Place a terminal's riser, the source's and drain's outside the device's own strips."""
+    if terminal == "gate":
+        return 0.0
+    return shapes[terminal].center().x + (JOG if terminal == "drain" else -JOG)
+
+
+def draw_calsw(layout):
+    kinds = sorted({kind for _, _, kind, *_ in CALSW_DEVICES} | {"cap"})
+    units = {kind: unit(layout, f"calsw_{kind}_unit") for kind in kinds}
+    cell = layout.create_cell("calsw")
+
+    # set out the columns and the two rows
+    shapes = {kind: terminals(units[kind]) for kind in kinds if kind != "cap"}
+    columns = []
+    x = 1.6
+    for name, row, kind, drain, gate, source in CALSW_DEVICES:
+        box = units[kind].dbbox()
+        half = max(box.right, shapes[kind]["drain"].center().x + JOG + RISER / 2)
+        x += half
+        columns.append(x)
+        x += half + COLUMN_GAP
+    right_edge = x + 0.3
+    n_y = 2.0
+    n_top = n_y + max(shapes[kind]["gate"].top for _, row, kind, *_ in CALSW_DEVICES if row == "n")
+    ends = {}
+    for (name, row, kind, *nets), x in zip(CALSW_DEVICES, columns):
+        for terminal, net in zip(("drain", "gate", "source"), nets):
+            if net not in ("VDD", "VSS"):
+                riser_x = x + riser_offset(shapes[kind], terminal)
+                left, right = ends.get(net, (riser_x, riser_x))
+                ends[net] = (min(left, riser_x), max(right, riser_x))
+    ends["DELAY"] = (ends["DELAY"][0], right_edge + 1.0)
+    tracks, count = assign_tracks({net: (left - 0.4, right + 0.4) for net, (left, right) in ends.items()},
+                                  CHANNEL_PITCH, gap=0.5)
+    channel_bottom = n_top + 0.6
+    track_y = {net: channel_bottom + count * CHANNEL_PITCH + offset for net, offset in tracks.items()}
+    p_y = channel_bottom + count * CHANNEL_PITCH + 0.6 + 0.5
+    p_top = p_y + 0.7
+    vdd_y = p_top + 0.9
+    vss_y = 0.5
+
+    # draw the rails, a well tap over the pmos row and a substrate tap under the nmos row
+    rect(cell, "nwell", 0.3, p_y - 0.9, right_edge - 0.3, vdd_y + 0.6)
+    tap_strip(cell, 0.6, vdd_y - 0.205, right_edge - 0.6, vdd_y + 0.205, "n")
+    tap_strip(cell, 0.6, vss_y - 0.205, right_edge - 0.6, vss_y + 0.205, "p")
+    label(cell, "met1", "VDD", 1.0, vdd_y)
+    label(cell, "met1", "VSS", 1.0, vss_y)
+
+    # run the channel tracks
+    for net, (left, right) in ends.items():
+        y = track_y[net]
+        rect(cell, "met2", left - 0.3, y - 0.15, right + 0.3, y + 0.15)
+        if net in CALSW_PORTS:
+            label(cell, "met2", net, left, y)
+
+    # place each device and bring its terminals to the rails or the channel
+    for (name, row, kind, *nets), x in zip(CALSW_DEVICES, columns):
+        y = n_y if row == "n" else p_y
+        place(cell, units[kind], x, y)
+        rail_y, inward = (vss_y, 1) if row == "n" else (vdd_y, -1)
+        for terminal, net in zip(("drain", "gate", "source"), nets):
+            box = shapes[kind][terminal].moved(db.DVector(x, y))
+            near = box.top if inward > 0 else box.bottom
+            far = box.bottom if inward > 0 else box.top
+            riser_x = x + riser_offset(shapes[kind], terminal)
+            if terminal == "gate":
+                start = near
+            elif net in ("VDD", "VSS"):
+                rect(cell, "met1", box.left, far, box.right, rail_y)
+                continue
+            else:
+                # jog outward, clear of the gate contact, before turning to the channel
+                start = far
+                rect(cell, "met1", min(box.left, riser_x - RISER / 2), far,
+                     max(box.right, riser_x + RISER / 2), far + inward * 0.23)
+            if net in ("VDD", "VSS"):
+                # a gate tied to the far rail crosses the channel and the other row in its own column
+                end = vdd_y if net == "VDD" else vss_y
+                rect(cell, "met1", riser_x - RISER / 2, start, riser_x + RISER / 2, end)
+                continue
+            end = track_y[net]
+            rect(cell, "met1", riser_x - RISER / 2, start, riser_x + RISER / 2, end)
+            via_stack(cell, riser_x, end, "met1", "met2", along="y")
+    print(f"calsw: {len(CALSW_DEVICES)} devices in {len(columns)} columns, {count} channel tracks", flush=True)
+
+    # place the delay capacitor beyond the last column, its top plate led left onto the DELAY track
+    # The third-metal pad under that lead must keep 1.2 um from the bottom plate and 1.34 um from
+    # the top plate, so it sits well clear of the capacitor.
+    cap = units["cap"]
+    cap_box = cap.dbbox()
+    pad_x = right_edge + 0.8
+    cap_x = pad_x + 0.25 + 1.5 - cap_box.left
+    cap_y = track_y["DELAY"]
+    place(cell, cap, cap_x, cap_y)
+    rect(cell, "met4", pad_x - 0.3, cap_y - 0.3, cap_x - 0.73, cap_y + 0.3)
+    square(cell, "via3", pad_x, cap_y, 0.2)
+    square(cell, "met3", pad_x, cap_y, 0.5)
+    square(cell, "via2", pad_x, cap_y, 0.2)
+    square(cell, "met2", pad_x, cap_y, 0.37)
+    rect(cell, "met2", ends["DELAY"][1], cap_y - 0.15, pad_x, cap_y + 0.15)
+    bottom_x = cap_x
+    rect(cell, "met3", bottom_x - 0.3, vss_y, bottom_x + 0.3, cap_y + cap_box.bottom + 0.1)
+    via_stack(cell, bottom_x, vss_y + 0.1, "met1", "met3")
+    rect(cell, "met1", right_edge - 1.0, vss_y - 0.205, bottom_x + 0.3, vss_y + 0.205)
+    return cell
+
+
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "calsw": draw_calsw}
 
 
 def main():
