@@ -17,7 +17,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "nsdm": (93, 44), "psdm": (94, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
 }
 
@@ -589,7 +589,99 @@ def draw_ota(layout):
     return cell
 
 
-DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota}
+# ptat_res
+STRIP_PITCH = 6.21
+STRIP_HALF = (2.865, 106.035)
+PAD_Y = (103.93, 105.975)
+LINK_TRACKS = (104.45, 105.45)
+TAP_GAP = 0.5
+
+# Units left to right, A of R1 and B of R2; each unit is two strips side by side,
+# and a dummy strip on VSS closes each end of the row
+RES_ORDER = "BBABBABBABB"
+
+
+def draw_ptat_res(layout):
+    strip = unit(layout, "ptat_res_strip_unit")
+    cell = layout.create_cell("ptat_res")
+    strips = 2 * len(RES_ORDER) + 2
+    strip_x = [index * STRIP_PITCH for index in range(strips)]
+    unit_x = [(strip_x[1 + 2 * k] + strip_x[2 + 2 * k]) / 2 for k in range(len(RES_ORDER))]
+
+    # place the strips in one row, all upright
+    for x in strip_x:
+        place(cell, strip, x, 0.0)
+
+    # ring the row in substrate taps
+    half_x, half_y = STRIP_HALF
+    left = strip_x[0] - half_x - TAP_GAP - 0.41
+    right = strip_x[-1] + half_x + TAP_GAP + 0.41
+    bottom = -half_y - TAP_GAP - 0.41
+    top = half_y + TAP_GAP + 0.41
+    tap_strip(cell, left, bottom, right, bottom + 0.41, "p")
+    tap_strip(cell, left, top - 0.41, right, top, "p")
+    tap_strip(cell, left, bottom + 0.41, left + 0.41, top - 0.41, "p")
+    tap_strip(cell, right - 0.41, bottom + 0.41, right, top - 0.41, "p")
+
+    # cover the gaps between the strips' implants, which are narrower than their spacing rules
+    rect(cell, "urpm", strip_x[0] - 3.065, -106.235, strip_x[-1] + 3.065, 106.235)
+    rect(cell, "psdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+
+    def pad(index, end):
+        """Return the met1 end pad of a strip as x1, y1, x2, y2; end is 1 at the top, -1 at the bottom."""
+        x = strip_x[index]
+        return x - 2.845, end * PAD_Y[0], x + 2.845, end * PAD_Y[1]
+
+    def join(first, last, end):
+        """Join the end pads of strips first to last in met1."""
+        x1, y1, _, y2 = pad(first, end)
+        _, _, x2, _ = pad(last, end)
+        rect(cell, "met1", x1, y1, x2, y2)
+
+    def link(first, second, end, track):
+        """Run a met2 track between the end pads of two units."""
+        y = end * LINK_TRACKS[track]
+        x1, x2 = unit_x[first], unit_x[second]
+        for x in (x1, x2):
+            via_stack(cell, x, y, "met1", "met2")
+        rect(cell, "met2", x1 - 0.2, y - 0.2, x2 + 0.2, y + 0.2)
+
+    # tie the dummies' ends to the side taps
+    for index, side in ((0, left), (strips - 1, right)):
+        for end in (1, -1):
+            x1, y1, x2, y2 = pad(index, end)
+            rect(cell, "met1", min(side, x1), y1, max(side + 0.41, x2), y2)
+
+    # pair each unit's strips at both ends
+    for k in range(len(RES_ORDER)):
+        for end in (1, -1):
+            join(1 + 2 * k, 2 + 2 * k, end)
+
+    # chain each resistor's units in series, ends alternating bottom and top
+    chains = {name: [k for k, kind in enumerate(RES_ORDER) if kind == name] for name in "AB"}
+    for name, chain in chains.items():
+        for step, (first, second) in enumerate(zip(chain, chain[1:])):
+            end = -1 if step % 2 == 0 else 1
+            if second == first + 1:
+                join(1 + 2 * first, 2 + 2 * second, end)
+            else:
+                link(first, second, end, 0 if name == "B" else 1)
+    print(f"ptat_res: {strips} strips placed, units {RES_ORDER}", flush=True)
+
+    # take R2's far end to the top tap and label the ports
+    last = chains["B"][-1]
+    end = 1 if len(chains["B"]) % 2 == 0 else -1
+    x1, y1, x2, y2 = pad(2 + 2 * last, end)
+    rect(cell, "met1", x2 - 1.0, y1, x2, top if end > 0 else bottom)
+    label(cell, "met1", "VOUT", unit_x[chains["B"][0]], (PAD_Y[0] + PAD_Y[1]) / 2)
+    label(cell, "met1", "VB", unit_x[chains["A"][0]], (PAD_Y[0] + PAD_Y[1]) / 2)
+    end = 1 if len(chains["A"]) % 2 == 0 else -1
+    label(cell, "met1", "VE2", unit_x[chains["A"][-1]], end * (PAD_Y[0] + PAD_Y[1]) / 2)
+    label(cell, "met1", "VSS", left + 0.205, 0.0)
+    return cell
+
+
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "ptat_res": draw_ptat_res}
 
 
 def main():

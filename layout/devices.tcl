@@ -33,4 +33,9 @@ unit ota_sink_unit nfet_01v8 w 2 l 16 nf 1 guard 0
 unit ota_ncas_unit nfet_01v8 w 1 l 1 nf 1 guard 0
 unit ota_casd_unit nfet_01v8 w 0.42 l 3 nf 1 guard 0
 unit ota_shift_unit nfet_01v8_lvt w 2 l 2 nf 1 guard 0
+
+# ptat_res
+# One strip, without a guard ring, so that the row shares one ring of taps
+unit ptat_res_strip_unit res_xhigh_po_5p73 w 5.73 l 207.91 guard 0
+
 quit -noprompt
