@@ -681,7 +681,100 @@ def draw_ptat_res(layout):
     return cell
 
 
-DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "ptat_res": draw_ptat_res}
+# bias
+DIODE_PITCH = 5.0
+DIODE_ORDER = ["D", "MD1", "MD2", "D"]
+BIAS_TRACKS = {"NB": 3.0, "IBIAS": 3.8, "EN": -3.0, "ENB": -3.8}
+BIAS_EDGE = -2.7
+
+
+def draw_bias(layout):
+    units = {name: unit(layout, f"bias_{name}_unit") for name in ("diode", "switch", "logic", "pmos")}
+    cell = layout.create_cell("bias")
+    columns = []
+
+    def column(x, y, net, half=0.115):
+        """Run a source or drain up from y to its track, or to the top tap for VSS and VDD."""
+        top = BIAS_TRACKS.get(net, tap_y + 0.2)
+        rect(cell, "met1", x - half, y, x + half, top)
+        if net in BIAS_TRACKS:
+            via_stack(cell, x, top, "met1", "met2", along="y")
+        columns.append(x)
+
+    def gate(x, y, net):
+        """Drop a gate strap at height y to its track below."""
+        track = BIAS_TRACKS[net]
+        rect(cell, "met1", x - 0.115, track, x + 0.115, y)
+        via_stack(cell, x, track, "met1", "met2", along="y")
+
+    # ring the nmos devices in substrate taps on three sides
+    tap_y = 4.6
+    right_tap = 22.3
+    tap_strip(cell, -3.4, tap_y, right_tap, tap_y + 0.41, "p")
+    tap_strip(cell, -3.4, -4.6, right_tap, -4.19, "p")
+    tap_strip(cell, -3.4, -4.19, -2.99, tap_y, "p")
+    rect(cell, "nsdm", -2.415, -1.97, 22.165, 2.28)
+    label(cell, "met1", "VSS", 0.0, tap_y + 0.205)
+
+    # reference diode units between dummies, gates tied to the inner drains
+    diode_x = [k * DIODE_PITCH for k in range(len(DIODE_ORDER))]
+    for x, name in zip(diode_x, DIODE_ORDER):
+        place(cell, units["diode"], x, 0.0)
+        if name == "D":
+            # tie the dummy's gate, source and drain to VSS
+            for side in (-1, 1):
+                rect(cell, "met1", x + side * 1.9, -0.735, x + side * 2.26, -0.3)
+                column(x + side * 2.145, 0.0, "VSS")
+            continue
+        inner = 1 if name == "MD1" else -1
+        rect(cell, "met1", x + inner * 1.9, -0.735, x + inner * 2.26, -0.3)
+        column(x - inner * 2.145, 0.0, "VSS")
+    nb_x = (diode_x[1] + diode_x[2]) / 2
+    rect(cell, "met1", nb_x - 0.47, -0.3, nb_x + 0.47, BIAS_TRACKS["NB"])
+    via_stack(cell, nb_x, BIAS_TRACKS["NB"], "met1", "met2", along="y")
+    print("bias: reference diode placed, " + " ".join(DIODE_ORDER), flush=True)
+
+    # input switch from IBIAS onto NB, and the pull-down of NB
+    switch_x, off_x, inverter_x, pmos_x = 18.5, 20.0, 21.5, 24.5
+    place(cell, units["switch"], switch_x, 0.0)
+    column(switch_x - 0.395, 2.0, "NB")
+    column(switch_x + 0.395, 2.0, "IBIAS")
+    gate(switch_x, -2.1, "EN")
+    place(cell, units["logic"], off_x, 0.0)
+    column(off_x - 0.395, 0.3, "NB")
+    column(off_x + 0.395, 0.3, "VSS")
+    gate(off_x, -0.33, "ENB")
+
+    # enable inverter, the pmos in its own well
+    place(cell, units["logic"], inverter_x, 0.0)
+    column(inverter_x - 0.395, 0.3, "VSS")
+    gate(inverter_x, -0.33, "EN")
+    place(cell, units["pmos"], pmos_x, 0.0)
+    rect(cell, "nwell", pmos_x - 1.1, -1.0, pmos_x + 1.6, tap_y + 0.61)
+    tap_strip(cell, pmos_x - 0.7, tap_y, pmos_x + 1.2, tap_y + 0.41, "n")
+    column(pmos_x + 0.395, 0.3, "VDD")
+    gate(pmos_x, -0.35, "EN")
+    label(cell, "met1", "VDD", pmos_x + 0.8, tap_y + 0.205)
+
+    # join the inverter's drains and take ENB down to the pull-down's gate
+    link_x = (inverter_x + pmos_x) / 2
+    rect(cell, "met1", inverter_x + 0.28, 0.0, pmos_x - 0.28, 0.3)
+    rect(cell, "met1", link_x - 0.115, BIAS_TRACKS["ENB"], link_x + 0.115, 0.3)
+    via_stack(cell, link_x, BIAS_TRACKS["ENB"], "met1", "met2", along="y")
+
+    # run the tracks in met2, the ports out to the left edge
+    spans = {"NB": (BIAS_EDGE, off_x - 0.395), "IBIAS": (BIAS_EDGE, switch_x + 0.395),
+             "EN": (BIAS_EDGE, pmos_x), "ENB": (off_x, link_x)}
+    for net, y in BIAS_TRACKS.items():
+        start, end = spans[net]
+        rect(cell, "met2", start - 0.2, y - 0.2, end + 0.2, y + 0.2)
+        if net != "ENB":
+            label(cell, "met2", net, BIAS_EDGE, y)
+    print("bias: switch, pull-down and enable inverter placed", flush=True)
+    return cell
+
+
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "ptat_res": draw_ptat_res, "bias": draw_bias}
 
 
 def main():

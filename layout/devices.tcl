@@ -38,4 +38,10 @@ unit ota_shift_unit nfet_01v8_lvt w 2 l 2 nf 1 guard 0
 # One strip, without a guard ring, so that the row shares one ring of taps
 unit ptat_res_strip_unit res_xhigh_po_5p73 w 5.73 l 207.91 guard 0
 
+# bias
+unit bias_diode_unit nfet_01v8 w 1 l 4 nf 1 guard 0 topc 0 botc 1
+unit bias_switch_unit nfet_01v8 w 4 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit bias_logic_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit bias_pmos_unit pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+
 quit -noprompt
