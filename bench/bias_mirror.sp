@@ -25,6 +25,12 @@ echo "ibias_na = $&ibias_na"
 echo "nb_v = $&nb_v"
 echo "bias_ratio = $&bias_ratio"
 
+* ratio with the copy's drain at NB, as in the diode units
+alter Vd dc = $&nb_v
+op
+let ratio_at_nb = -i(Vd)/i(Vibias)
+echo "ratio_at_nb = $&ratio_at_nb"
+
 * ratio at the tail's and the DAC copy's drain levels
 alter Vd dc = 0.22
 op

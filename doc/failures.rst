@@ -312,3 +312,27 @@ ss_cold and -40 C (``--corner ss_cold --at temp=-40 --samples 5``), so the
 benches keep the header's reltol. Nodesets on the core nets with INP and INN
 alone, leaving out OUT and the OTA loads, agreed within 0.001 C in the same
 runs but gave 72 gmin stepping failures in the 60 samples at ff_hot.
+
+IBIAS track short of the switch
+-------------------------------
+
+The first drawing of ``bias`` failed the match of ``signoff extract
+signoff/tsense.toml bias``: the switch's drain was a net of its own, and IBIAS
+had no device. The IBIAS track in met2 ended at the switch's centre, 0.035 um
+short of the via on its drain. Each track now runs to the terminal that it
+serves, and the cell matches.
+
+Bias copy at a lower drain than the diode
+-----------------------------------------
+
+The bias_ratio row of ``signoff run signoff/bias.toml`` read 0.4881 at
+ss_cold against its 0.49 limit (0.4923 at tt, 0.4950 at ff_hot). The copy's
+drain is held at 0.4 V, while the diode units sit at NB, 0.59 V at tt and
+0.65 V at ss_cold, and the l 4 unit carries 8 to 9 % more current a volt of
+drain in weak inversion. With the copy's drain at NB the ratio is 0.5000 at
+every corner, on the schematic and on the extraction alike, so the drawing is
+exact and the miss is the unit's output conductance. At the operating point of
+the loop bench's deck at tt and 27 C (``signoff sim signoff/tsense.toml loop
+--corner tt``, its run.sp with an op), the OTA's tail sits at 0.22 V (ratio
+0.483) and the DAC's copy at 0.82 V (ratio 0.509). No fix has been made, and
+the row keeps its limits.

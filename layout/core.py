@@ -647,10 +647,10 @@ def draw_ptat_res(layout):
         rect(cell, "met2", x1 - 0.2, y - 0.2, x2 + 0.2, y + 0.2)
 
     # tie the dummies' ends to the side taps
-    for index, side in ((0, left), (strips - 1, right)):
+    for index, edge in ((0, left), (strips - 1, right)):
         for end in (1, -1):
             x1, y1, x2, y2 = pad(index, end)
-            rect(cell, "met1", min(side, x1), y1, max(side + 0.41, x2), y2)
+            rect(cell, "met1", min(edge, x1), y1, max(edge, x2), y2)
 
     # pair each unit's strips at both ends
     for k in range(len(RES_ORDER)):
@@ -686,20 +686,20 @@ DIODE_PITCH = 5.0
 DIODE_ORDER = ["D", "MD1", "MD2", "D"]
 BIAS_TRACKS = {"NB": 3.0, "IBIAS": 3.8, "EN": -3.0, "ENB": -3.8}
 BIAS_EDGE = -2.7
+BIAS_TAP = (4.6, 22.3)
 
 
 def draw_bias(layout):
     units = {name: unit(layout, f"bias_{name}_unit") for name in ("diode", "switch", "logic", "pmos")}
     cell = layout.create_cell("bias")
-    columns = []
+    tap_y, tap_right = BIAS_TAP
 
-    def column(x, y, net, half=0.115):
+    def column(x, y, net):
         """Run a source or drain up from y to its track, or to the top tap for VSS and VDD."""
         top = BIAS_TRACKS.get(net, tap_y + 0.2)
-        rect(cell, "met1", x - half, y, x + half, top)
+        rect(cell, "met1", x - 0.115, y, x + 0.115, top)
         if net in BIAS_TRACKS:
             via_stack(cell, x, top, "met1", "met2", along="y")
-        columns.append(x)
 
     def gate(x, y, net):
         """Drop a gate strap at height y to its track below."""
@@ -707,11 +707,9 @@ def draw_bias(layout):
         rect(cell, "met1", x - 0.115, track, x + 0.115, y)
         via_stack(cell, x, track, "met1", "met2", along="y")
 
-    # ring the nmos devices in substrate taps on three sides
-    tap_y = 4.6
-    right_tap = 22.3
-    tap_strip(cell, -3.4, tap_y, right_tap, tap_y + 0.41, "p")
-    tap_strip(cell, -3.4, -4.6, right_tap, -4.19, "p")
+    # ring the nmos devices in substrate taps on three sides, the pmos well on the fourth
+    tap_strip(cell, -3.4, tap_y, tap_right, tap_y + 0.41, "p")
+    tap_strip(cell, -3.4, -4.6, tap_right, -4.19, "p")
     tap_strip(cell, -3.4, -4.19, -2.99, tap_y, "p")
     rect(cell, "nsdm", -2.415, -1.97, 22.165, 2.28)
     label(cell, "met1", "VSS", 0.0, tap_y + 0.205)
