@@ -17,8 +17,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "nsdm": (93, 44), "psdm": (94, 20),
-    "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20), "via3": (70, 44), "met4": (71, 20),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
 }
 
@@ -590,6 +589,189 @@ def draw_ota(layout):
     return cell
 
 
+# ptat_res
+STRIP_PITCH = 6.21
+STRIP_HALF = (2.865, 106.035)
+PAD_Y = (103.93, 105.975)
+LINK_TRACKS = (104.45, 105.45)
+TAP_GAP = 0.5
+
+# Units left to right, A of R1 and B of R2; each unit is two strips side by side,
+# and a dummy strip on VSS closes each end of the row
+RES_ORDER = "BBABBABBABB"
+
+
+def draw_ptat_res(layout):
+    strip = unit(layout, "ptat_res_strip_unit")
+    cell = layout.create_cell("ptat_res")
+    strips = 2 * len(RES_ORDER) + 2
+    strip_x = [index * STRIP_PITCH for index in range(strips)]
+    unit_x = [(strip_x[1 + 2 * k] + strip_x[2 + 2 * k]) / 2 for k in range(len(RES_ORDER))]
+
+    # place the strips in one row, all upright
+    for x in strip_x:
+        place(cell, strip, x, 0.0)
+
+    # ring the row in substrate taps
+    half_x, half_y = STRIP_HALF
+    left = strip_x[0] - half_x - TAP_GAP - 0.41
+    right = strip_x[-1] + half_x + TAP_GAP + 0.41
+    bottom = -half_y - TAP_GAP - 0.41
+    top = half_y + TAP_GAP + 0.41
+    tap_strip(cell, left, bottom, right, bottom + 0.41, "p")
+    tap_strip(cell, left, top - 0.41, right, top, "p")
+    tap_strip(cell, left, bottom + 0.41, left + 0.41, top - 0.41, "p")
+    tap_strip(cell, right - 0.41, bottom + 0.41, right, top - 0.41, "p")
+
+    # cover the gaps between the strips' implants, which are narrower than their spacing rules
+    rect(cell, "urpm", strip_x[0] - 3.065, -106.235, strip_x[-1] + 3.065, 106.235)
+    rect(cell, "psdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+
+    def pad(index, end):
+        """Return the met1 end pad of a strip as x1, y1, x2, y2; end is 1 at the top, -1 at the bottom."""
+        x = strip_x[index]
+        return x - 2.845, end * PAD_Y[0], x + 2.845, end * PAD_Y[1]
+
+    def join(first, last, end):
+        """Join the end pads of strips first to last in met1."""
+        x1, y1, _, y2 = pad(first, end)
+        _, _, x2, _ = pad(last, end)
+        rect(cell, "met1", x1, y1, x2, y2)
+
+    def link(first, second, end, track):
+        """Run a met2 track between the end pads of two units."""
+        y = end * LINK_TRACKS[track]
+        x1, x2 = unit_x[first], unit_x[second]
+        for x in (x1, x2):
+            via_stack(cell, x, y, "met1", "met2")
+        rect(cell, "met2", x1 - 0.2, y - 0.2, x2 + 0.2, y + 0.2)
+
+    # tie the dummies' ends to the side taps
+    for index, edge in ((0, left), (strips - 1, right)):
+        for end in (1, -1):
+            x1, y1, x2, y2 = pad(index, end)
+            rect(cell, "met1", min(edge, x1), y1, max(edge, x2), y2)
+
+    # pair each unit's strips at both ends
+    for k in range(len(RES_ORDER)):
+        for end in (1, -1):
+            join(1 + 2 * k, 2 + 2 * k, end)
+
+    # chain each resistor's units in series, ends alternating bottom and top
+    chains = {name: [k for k, kind in enumerate(RES_ORDER) if kind == name] for name in "AB"}
+    for name, chain in chains.items():
+        for step, (first, second) in enumerate(zip(chain, chain[1:])):
+            end = -1 if step % 2 == 0 else 1
+            if second == first + 1:
+                join(1 + 2 * first, 2 + 2 * second, end)
+            else:
+                link(first, second, end, 0 if name == "B" else 1)
+    print(f"ptat_res: {strips} strips placed, units {RES_ORDER}", flush=True)
+
+    # take R2's far end to the top tap and label the ports
+    last = chains["B"][-1]
+    end = 1 if len(chains["B"]) % 2 == 0 else -1
+    x1, y1, x2, y2 = pad(2 + 2 * last, end)
+    rect(cell, "met1", x2 - 1.0, y1, x2, top if end > 0 else bottom)
+    label(cell, "met1", "VOUT", unit_x[chains["B"][0]], (PAD_Y[0] + PAD_Y[1]) / 2)
+    label(cell, "met1", "VB", unit_x[chains["A"][0]], (PAD_Y[0] + PAD_Y[1]) / 2)
+    end = 1 if len(chains["A"]) % 2 == 0 else -1
+    label(cell, "met1", "VE2", unit_x[chains["A"][-1]], end * (PAD_Y[0] + PAD_Y[1]) / 2)
+    label(cell, "met1", "VSS", left + 0.205, 0.0)
+    return cell
+
+
+# bias
+DIODE_PITCH = 5.0
+DIODE_ORDER = ["D", "MD1", "MD2", "D"]
+BIAS_TRACKS = {"NB": 3.0, "IBIAS": 3.8, "EN": -3.0, "ENB": -3.8}
+BIAS_EDGE = -2.7
+BIAS_TAP = (4.6, 22.3)
+
+
+def draw_bias(layout):
+    units = {name: unit(layout, f"bias_{name}_unit") for name in ("diode", "switch", "logic", "pmos")}
+    cell = layout.create_cell("bias")
+    tap_y, tap_right = BIAS_TAP
+
+    def column(x, y, net):
+        """Run a source or drain up from y to its track, or to the top tap for VSS and VDD."""
+        top = BIAS_TRACKS.get(net, tap_y + 0.2)
+        rect(cell, "met1", x - 0.115, y, x + 0.115, top)
+        if net in BIAS_TRACKS:
+            via_stack(cell, x, top, "met1", "met2", along="y")
+
+    def gate(x, y, net):
+        """Drop a gate strap at height y to its track below."""
+        track = BIAS_TRACKS[net]
+        rect(cell, "met1", x - 0.115, track, x + 0.115, y)
+        via_stack(cell, x, track, "met1", "met2", along="y")
+
+    # ring the nmos devices in substrate taps on three sides, the pmos well on the fourth
+    tap_strip(cell, -3.4, tap_y, tap_right, tap_y + 0.41, "p")
+    tap_strip(cell, -3.4, -4.6, tap_right, -4.19, "p")
+    tap_strip(cell, -3.4, -4.19, -2.99, tap_y, "p")
+    rect(cell, "nsdm", -2.415, -1.97, 22.165, 2.28)
+    label(cell, "met1", "VSS", 0.0, tap_y + 0.205)
+
+    # reference diode units between dummies, gates tied to the inner drains
+    diode_x = [k * DIODE_PITCH for k in range(len(DIODE_ORDER))]
+    for x, name in zip(diode_x, DIODE_ORDER):
+        place(cell, units["diode"], x, 0.0)
+        if name == "D":
+            # tie the dummy's gate, source and drain to VSS
+            for side in (-1, 1):
+                rect(cell, "met1", x + side * 1.9, -0.735, x + side * 2.26, -0.3)
+                column(x + side * 2.145, 0.0, "VSS")
+            continue
+        inner = 1 if name == "MD1" else -1
+        rect(cell, "met1", x + inner * 1.9, -0.735, x + inner * 2.26, -0.3)
+        column(x - inner * 2.145, 0.0, "VSS")
+    nb_x = (diode_x[1] + diode_x[2]) / 2
+    rect(cell, "met1", nb_x - 0.47, -0.3, nb_x + 0.47, BIAS_TRACKS["NB"])
+    via_stack(cell, nb_x, BIAS_TRACKS["NB"], "met1", "met2", along="y")
+    print("bias: reference diode placed, " + " ".join(DIODE_ORDER), flush=True)
+
+    # input switch from IBIAS onto NB, and the pull-down of NB
+    switch_x, off_x, inverter_x, pmos_x = 18.5, 20.0, 21.5, 24.5
+    place(cell, units["switch"], switch_x, 0.0)
+    column(switch_x - 0.395, 2.0, "NB")
+    column(switch_x + 0.395, 2.0, "IBIAS")
+    gate(switch_x, -2.1, "EN")
+    place(cell, units["logic"], off_x, 0.0)
+    column(off_x - 0.395, 0.3, "NB")
+    column(off_x + 0.395, 0.3, "VSS")
+    gate(off_x, -0.33, "ENB")
+
+    # enable inverter, the pmos in its own well
+    place(cell, units["logic"], inverter_x, 0.0)
+    column(inverter_x - 0.395, 0.3, "VSS")
+    gate(inverter_x, -0.33, "EN")
+    place(cell, units["pmos"], pmos_x, 0.0)
+    rect(cell, "nwell", pmos_x - 1.1, -1.0, pmos_x + 1.6, tap_y + 0.61)
+    tap_strip(cell, pmos_x - 0.7, tap_y, pmos_x + 1.2, tap_y + 0.41, "n")
+    column(pmos_x + 0.395, 0.3, "VDD")
+    gate(pmos_x, -0.35, "EN")
+    label(cell, "met1", "VDD", pmos_x + 0.8, tap_y + 0.205)
+
+    # join the inverter's drains and take ENB down to the pull-down's gate
+    link_x = (inverter_x + pmos_x) / 2
+    rect(cell, "met1", inverter_x + 0.28, 0.0, pmos_x - 0.28, 0.3)
+    rect(cell, "met1", link_x - 0.115, BIAS_TRACKS["ENB"], link_x + 0.115, 0.3)
+    via_stack(cell, link_x, BIAS_TRACKS["ENB"], "met1", "met2", along="y")
+
+    # run the tracks in met2, the ports out to the left edge
+    spans = {"NB": (BIAS_EDGE, off_x - 0.395), "IBIAS": (BIAS_EDGE, switch_x + 0.395),
+             "EN": (BIAS_EDGE, pmos_x), "ENB": (off_x, link_x)}
+    for net, y in BIAS_TRACKS.items():
+        start, end = spans[net]
+        rect(cell, "met2", start - 0.2, y - 0.2, end + 0.2, y + 0.2)
+        if net != "ENB":
+            label(cell, "met2", net, BIAS_EDGE, y)
+    print("bias: switch, pull-down and enable inverter placed", flush=True)
+    return cell
+
+
 # calsw
 # Devices in column order, a pmos row over an nmos row and no two in one column:
 # name, row, unit, drain, gate, source
@@ -744,7 +926,8 @@ def draw_calsw(layout):
     return cell
 
 
-DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "calsw": draw_calsw}
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "ptat_res": draw_ptat_res, "bias": draw_bias,
+            "calsw": draw_calsw}
 
 
 def main():

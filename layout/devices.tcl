@@ -34,6 +34,18 @@ unit ota_ncas_unit nfet_01v8 w 1 l 1 nf 1 guard 0
 unit ota_casd_unit nfet_01v8 w 0.42 l 3 nf 1 guard 0
 unit ota_shift_unit nfet_01v8_lvt w 2 l 2 nf 1 guard 0
 
+# ptat_res
+# One strip, without a guard ring, so that the row shares one ring of taps. Magic extracts
+# it as res_xhigh_po_5p73 with the schematic's l, which the kit's combined models run as
+# res_xhigh_po at w 5.73, so the drawn strip simulates at the schematic's value.
+unit ptat_res_strip_unit res_xhigh_po_5p73 w 5.73 l 207.91 guard 0
+
+# bias
+unit bias_diode_unit nfet_01v8 w 1 l 4 nf 1 guard 0 topc 0 botc 1
+unit bias_switch_unit nfet_01v8 w 4 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit bias_logic_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit bias_pmos_unit pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+
 # calsw
 unit calsw_pswitch_unit pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
 unit calsw_plong_unit pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
@@ -43,4 +55,5 @@ unit calsw_nlong_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
 unit calsw_nslow_unit nfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
 unit calsw_nstarve_unit nfet_01v8 w 1 l 4 nf 1 guard 0 topc 1 botc 0
 unit calsw_cap_unit cap_mim_m3_1 w 2.5 l 2.5
+
 quit -noprompt
