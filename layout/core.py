@@ -589,7 +589,211 @@ def draw_ota(layout):
     return cell
 
 
-DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota}
+# compact cells
+# A compact cell is a pmos row over an nmos row, set out in columns that each hold devices
+# of one row or of both. Drains and sources run in first metal to second-metal tracks in
+# the channels between the rows, gates to tracks in the channels outside them. A net that
+# reaches more than one channel rises on a first-metal spine, in a column of its own
+# between the devices or beside the rows.
+DEVICE_GAP = 0.5
+CHANNEL_PITCH = 0.5
+SPINE_PITCH = 0.5
+SPINE_MARGIN = 0.6
+ZONES = [("n", "G"), ("n", "SD"), ("p", "SD"), ("p", "G")]
+
+
+def terminals(device, upright):
+    """Return the first-metal boxes of a unit's source, gate and drain as placed."""
+    boxes = [shape.dbox for shape in device.shapes(device.layout().layer(*LAYERS["met1"])).each()]
+    source, gate, drain = sorted(boxes, key=lambda box: box.center().x)
+    turn = db.DTrans(UPRIGHT if upright else 0, False, 0, 0)
+    return {"S": turn * source, "G": turn * gate, "D": turn * drain}
+
+
+def zone_of(side, terminal, upright):
+    """An upright device has its source at the bottom, wired on the gate side."""
+    return (side, "G" if terminal == "G" or (upright and terminal == "S") else "SD")
+
+
+def draw_compact(layout, name, columns):
+    """Draw columns of (pmos list, nmos list) or a spine's net, each device
+    (instance, unit, source, gate, drain) or with "upright" after its drain."""
+    cell = layout.create_cell(name)
+    units = {}
+    devices = {"p": [], "n": []}
+    spine_x = {}
+    spans = {zone: {} for zone in ZONES}
+
+    def reach(zone, net, x):
+        left, right = spans[zone].get(net, (x, x))
+        spans[zone][net] = (min(left, x), max(right, x))
+
+    # set the columns out from the left, each row centred in its column
+    x = 0.0
+    for column in columns:
+        if isinstance(column, str):
+            spine_x[column] = x + 0.13
+            x += 0.26 + DEVICE_GAP
+            continue
+        widths = {}
+        for side, row in zip("pn", column):
+            for entry in row:
+                kind = entry[1]
+                if kind not in units:
+                    units[kind] = unit(layout, f"{name}_{kind}_unit")
+            widths[side] = sum(units[entry[1]].dbbox().transformed(
+                db.DTrans(UPRIGHT if entry[5:] else 0, False, 0, 0)).width() for entry in row)
+            widths[side] += DEVICE_GAP * max(len(row) - 1, 0)
+        width = max(widths.values())
+        for side, row in zip("pn", column):
+            start = x + (width - widths[side]) / 2
+            for _, kind, *rest in row:
+                nets, upright = rest[:3], bool(rest[3:])
+                device = units[kind]
+                box = device.dbbox().transformed(db.DTrans(UPRIGHT if upright else 0, False, 0, 0))
+                origin = start - box.left
+                devices[side].append((device, upright, origin, box, nets))
+                for (terminal, strap), net in zip(terminals(device, upright).items(), nets):
+                    reach(zone_of(side, terminal, upright), net, origin + strap.center().x)
+                start += box.width() + DEVICE_GAP
+        x += width + DEVICE_GAP
+    row_end = x - DEVICE_GAP
+
+    # give a spine beside the rows to the supplies and every other net in more than one channel
+    nets = set().union(*(spans[zone] for zone in ZONES))
+    beside = sorted(net for net in nets - set(spine_x)
+                    if net in ("VDD", "VSS") or sum(net in spans[zone] for zone in ZONES) > 1)
+    mean = {net: sum(sum(spans[zone][net]) for zone in ZONES if net in spans[zone])
+            / (2 * sum(net in spans[zone] for zone in ZONES)) for net in beside}
+    left_nets = sorted((net for net in beside if mean[net] < row_end / 2), key=lambda net: -mean[net])
+    right_nets = sorted((net for net in beside if mean[net] >= row_end / 2), key=lambda net: mean[net])
+    spine_x.update({net: -SPINE_MARGIN - index * SPINE_PITCH for index, net in enumerate(left_nets)})
+    spine_x.update({net: row_end + SPINE_MARGIN + index * SPINE_PITCH for index, net in enumerate(right_nets)})
+    left_edge = min([0.0] + list(spine_x.values())) - SPINE_MARGIN
+    right_edge = max([row_end] + list(spine_x.values())) + SPINE_MARGIN
+
+    # stretch the spans to their spines, and to 1 um at least
+    for zone in ZONES:
+        for net, (left, right) in spans[zone].items():
+            if net in spine_x:
+                left, right = min(left, spine_x[net]), max(right, spine_x[net])
+            middle = (left + right) / 2
+            spans[zone][net] = (min(left, middle - 0.5), max(right, middle + 0.5))
+
+    # stack the channels and rows from the substrate tap up
+    tracks = {}
+    row_y = {}
+    cursor = 1.0
+    for zone in ZONES:
+        if zone == ("p", "SD"):
+            well_y = cursor - 0.3
+            cursor += 0.2
+        offsets, count = assign_tracks(spans[zone], CHANNEL_PITCH, gap=0.6)
+        tracks[zone] = {net: cursor - 0.25 - offset for net, offset in offsets.items()}
+        cursor += count * CHANNEL_PITCH + 0.35
+        if zone == ("n", "G"):
+            row_y["n"] = cursor
+            cursor += max(box.height() for _, _, _, box, _ in devices["n"]) + 0.35
+        elif zone == ("p", "SD"):
+            cursor += max(box.height() for _, _, _, box, _ in devices["p"])
+            row_y["p"] = cursor
+            cursor += 0.35
+    tap_y = cursor + 0.45
+
+    # place the devices, nmos bottoms and pmos tops level, and run each terminal to its track
+    for side in "pn":
+        for device, upright, origin, box, nets in devices[side]:
+            y = row_y[side] - (box.bottom if side == "n" else box.top)
+            cell.insert(db.DCellInstArray(device.cell_index(),
+                                          db.DTrans(UPRIGHT if upright else 0, False, snap(origin), snap(y))))
+            for (terminal, strap), net in zip(terminals(device, upright).items(), nets):
+                strap = strap.moved(db.DVector(origin, y))
+                x = strap.center().x
+                track = tracks[zone_of(side, terminal, upright)][net]
+                start = strap.bottom + 0.1 if track < strap.bottom else strap.top - 0.1
+                rect(cell, "met1", x - 0.115, start, x + 0.115, track)
+                via_stack(cell, x, track, "met1", "met2", along="y")
+
+    # run the tracks and the spines
+    for zone in ZONES:
+        for net, (left, right) in spans[zone].items():
+            y = tracks[zone][net]
+            rect(cell, "met2", left - 0.16, y - 0.16, right + 0.16, y + 0.16)
+    for net, x in spine_x.items():
+        ys = [tracks[zone][net] for zone in ZONES if net in tracks[zone]]
+        low = 0.2 if net == "VSS" else min(ys)
+        high = tap_y + 0.2 if net == "VDD" else max(ys)
+        rect(cell, "met1", x - 0.115, low - 0.16, x + 0.115, high + 0.16)
+        for y in ys:
+            via_stack(cell, x, y, "met1", "met2", along="y")
+
+    # tap the substrate below and the well above
+    tap_strip(cell, left_edge, 0.0, right_edge, 0.41, "p")
+    tap_strip(cell, left_edge, tap_y, right_edge, tap_y + 0.41, "n")
+    rect(cell, "nwell", left_edge - 0.3, well_y, right_edge + 0.3, tap_y + 0.71)
+    label(cell, "met1", "VSS", left_edge + 0.3, 0.2)
+    label(cell, "met1", "VDD", left_edge + 0.3, tap_y + 0.2)
+    print(f"{name}: {len(devices['p']) + len(devices['n'])} devices placed, "
+          f"{sum(len(tracks[zone]) for zone in ZONES)} tracks, {len(spine_x)} spines", flush=True)
+    return cell, tracks, spans
+
+
+def label_ports(cell, tracks, spans, ports):
+    """Label each port on the left end of its first track."""
+    for net in ports:
+        zone = next(zone for zone in ZONES if net in tracks[zone])
+        label(cell, "met2", net, spans[zone][net][0], tracks[zone][net])
+
+
+# comparator
+# The pair sits side by side between its dummies over its mirror load. X, the slow node,
+# rises on a spine beside the pair, and XB on its own spine one column further, so that
+# the two do not run side by side.
+COMPARATOR_COLUMNS = [
+    ([("XMEP", "logicp", "VDD", "EN", "ENB")], [("XMEN", "logicn", "VSS", "EN", "ENB")]),
+    ([("XMOFF", "logicp", "NR", "EN", "VDD")], [("XMRS", "switch", "NR", "EN", "NRS")]),
+    ([("XMRP", "tail", "VDD", "NR", "NR")], [("XMR", "ref", "NRS", "NB", "VSS")]),
+    ([("XMT", "tail", "VDD", "NR", "TAIL")], []),
+    "X1",
+    ([("XMD1", "pair", "VDD", "VDD", "VDD"), ("XM1", "pair", "X1", "IN", "TAIL"),
+      ("XM2", "pair", "TAIL", "REF", "X"), ("XMD2", "pair", "VDD", "VDD", "VDD")],
+     [("XM3", "mirror", "X1", "X1", "VSS"), ("XM4", "mirror", "VSS", "X1", "X")]),
+    "X",
+    ([("XMI1P", "slowp", "VDD", "X", "XB")],
+     [("XMC", "logicn", "X", "ENB", "VSS"), ("XMI1N", "slown", "VSS", "X", "XB")]),
+    "XB",
+    ([("XMI2P", "fastp", "VDD", "XB", "Q")], [("XMI2N", "fastn", "VSS", "XB", "Q")]),
+]
+
+
+def draw_comparator(layout):
+    cell, tracks, spans = draw_compact(layout, "comparator", COMPARATOR_COLUMNS)
+    label_ports(cell, tracks, spans, ["IN", "REF", "NB", "EN", "Q"])
+    return cell
+
+
+# startup
+# The kick device is turned upright so that its 10 um width lies along the row.
+STARTUP_COLUMNS = [
+    ([("XMEP", "logicp", "VDD", "EN", "ENB")], [("XMEN", "logicn", "VSS", "EN", "ENB")]),
+    ([("XMHP", "logicp", "VDD", "HOLD", "HOLDB")], [("XMHN", "logicn", "VSS", "HOLD", "HOLDB")]),
+    ([("XMPU", "pullup", "PG", "EN", "VDD")],
+     [("XMDA", "logicn", "VA", "ENB", "VSS"), ("XMDB", "logicn", "VSS", "ENB", "VB")]),
+    ([("XMIP", "invp", "VDD", "ALIVE", "KICK")],
+     [("XMDS", "logicn", "VSS", "ENB", "ALIVE"), ("XMIN", "invn", "VSS", "ALIVE", "KICK")]),
+    ([("XMSN", "sense", "ALIVE", "PG", "VDD")],
+     [("XMSK", "sink", "ALIVE", "NB", "VSS"), ("XMK1", "switch", "PG", "KICK", "K1"),
+      ("XMK2", "switch", "K1", "HOLDB", "K2"), ("XMK3", "kick", "VSS", "NB", "K2", "upright")]),
+]
+
+
+def draw_startup(layout):
+    cell, tracks, spans = draw_compact(layout, "startup", STARTUP_COLUMNS)
+    label_ports(cell, tracks, spans, ["PG", "VA", "VB", "NB", "HOLD", "EN"])
+    return cell
+
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota,
+            "comparator": draw_comparator, "startup": draw_startup}
 
 
 def main():

@@ -33,4 +33,29 @@ unit ota_sink_unit nfet_01v8 w 2 l 16 nf 1 guard 0
 unit ota_ncas_unit nfet_01v8 w 1 l 1 nf 1 guard 0
 unit ota_casd_unit nfet_01v8 w 0.42 l 3 nf 1 guard 0
 unit ota_shift_unit nfet_01v8_lvt w 2 l 2 nf 1 guard 0
+# comparator
+# Every unit has its gate contact on one side only, the side away from its drain and
+# source wiring: nmos at the bottom, pmos at the top.
+unit comparator_logicp_unit pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+unit comparator_logicn_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit comparator_switch_unit nfet_01v8 w 1 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit comparator_ref_unit nfet_01v8 w 1 l 4 nf 1 guard 0 topc 0 botc 1
+unit comparator_tail_unit pfet_01v8_lvt w 2 l 4 nf 1 guard 0 topc 1 botc 0
+unit comparator_pair_unit pfet_01v8_lvt w 1 l 1 nf 1 guard 0 topc 1 botc 0
+unit comparator_mirror_unit nfet_01v8 w 1 l 2 nf 1 guard 0 topc 0 botc 1
+unit comparator_slowp_unit pfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
+unit comparator_slown_unit nfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 0 botc 1
+unit comparator_fastp_unit pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0
+unit comparator_fastn_unit nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
+
+# startup
+unit startup_logicp_unit pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+unit startup_logicn_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit startup_pullup_unit pfet_01v8 w 1 l 0.5 nf 1 guard 0 topc 1 botc 0
+unit startup_sense_unit pfet_01v8_lvt w 0.84 l 20 nf 1 guard 0 topc 1 botc 0
+unit startup_sink_unit nfet_01v8 w 1 l 8 nf 1 guard 0 topc 0 botc 1
+unit startup_invp_unit pfet_01v8 w 0.42 l 2 nf 1 guard 0 topc 1 botc 0
+unit startup_invn_unit nfet_01v8 w 0.42 l 2 nf 1 guard 0 topc 0 botc 1
+unit startup_switch_unit nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 0 botc 1
+unit startup_kick_unit nfet_01v8 w 10 l 1 nf 1 guard 0 topc 0 botc 1
 quit -noprompt

@@ -1,0 +1,46 @@
+cairn-thermo start-up release
+
+* supply, enable and the bias reference of two NB units at 200 nA; HOLD low
+Vsup VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vhold HOLD 0 0
+Ibias VDD NB 200n
+XREF1 NB NB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREF2 NB NB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VA and VB at the core's run level
+Vva VA 0 0.67
+Vvb VB 0 0.67
+
+* PG swept down from VDD by Vpg, which carries the kick
+Vpg VDD PG 0
+
+* one core mirror unit on PG, its drain at 0.6 V
+XU1 U1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XU2 U2 PG U1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XU3 U3 PG U2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XU4 UD PG U3 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Vunit UD 0 0.6
+
+XDUT VDD 0 PG VA VB NB HOLD EN startup
+
+.control
+set num_threads=1
+dc vpg 0 1.2 1m
+let kick = i(vpg)
+let core = i(vunit)
+let pg_drop = v(vdd)-v(pg)
+
+* release where the kick has fallen to half its largest value
+meas dc kick_max max kick
+let kick_half = kick_max/2
+meas dc release find core when kick=$&kick_half fall=1
+meas dc release_drop find pg_drop when kick=$&kick_half fall=1
+let release_na = 1e9*release
+let kick_ua = 1e6*kick_max
+let release_pg_drop_mv = 1000*release_drop
+echo "kick_ua = $&kick_ua"
+echo "release_na = $&release_na"
+echo "release_pg_drop_mv = $&release_pg_drop_mv"
+.endc
+.end
