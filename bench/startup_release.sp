@@ -1,4 +1,5 @@
 cairn-thermo start-up release
+.param vdrop=0.812
 
 * supply, enable and the bias reference of two NB units at 200 nA; HOLD low
 Vsup VDD 0 {vdd}
@@ -12,8 +13,9 @@ XREF2 NB NB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vva VA 0 0.67
 Vvb VB 0 0.67
 
-* PG swept down from VDD by Vpg, which carries the kick
+* PG swept down from VDD by Vpg, which carries the kick; RUN holds PG's run level below VDD
 Vpg VDD PG 0
+Vrun RUN 0 {vdrop}
 
 * one core mirror unit on PG, its drain at 0.6 V
 XU1 U1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -27,6 +29,7 @@ XDUT VDD 0 PG VA VB NB HOLD EN startup
 .control
 set num_threads=1
 dc vpg 0 1.2 1m
+let run_drop = v(run)[0]
 let kick = i(vpg)
 let core = i(vunit)
 let pg_drop = v(vdd)-v(pg)
@@ -42,5 +45,13 @@ let release_pg_drop_mv = 1000*release_drop
 echo "kick_ua = $&kick_ua"
 echo "release_na = $&release_na"
 echo "release_pg_drop_mv = $&release_pg_drop_mv"
+
+* kick and core current left at PG's run level
+meas dc kick_run find kick at=$&run_drop
+meas dc core_run find core at=$&run_drop
+let kick_run_na = 1e9*kick_run
+let core_run_na = 1e9*core_run
+echo "kick_run_na = $&kick_run_na"
+echo "core_run_na = $&core_run_na"
 .endc
 .end

@@ -312,3 +312,21 @@ ss_cold and -40 C (``--corner ss_cold --at temp=-40 --samples 5``), so the
 benches keep the header's reltol. Nodesets on the core nets with INP and INN
 alone, leaving out OUT and the OTA loads, agreed within 0.001 C in the same
 runs but gave 72 gmin stepping failures in the 60 samples at ff_hot.
+
+Comparator's slow node routed beside the rows
+---------------------------------------------
+
+The first comparator layout brought every net that reaches more than one
+wiring channel up on a spine beside the device rows. X, the node that the
+pair's 100 nA tail charges, then ran across half the cell in four channels and
+beside XB, which swings the other way. The extraction gave X 10.8 fF of wiring,
+4.2 fF of it to XB, and the comparator_delay bench gave 4.54 us for a rising Q
+at ff_hot and 1.92 us at tt against the 2 us limit, where the schematic gives
+1.03 us and 0.51 us (``signoff sim signoff/comparator.toml comparator_delay
+--corner tt,ss_cold,ff_hot -j 3``, with and without ``--schematic``). X1, X and
+XB now rise on spines in columns of their own beside the devices that they
+join, with a device column between X and XB, and the first inverter's gates
+face each other between the rows, so that X stays in the two middle channels.
+X carries 4.9 fF of wiring, 0.2 fF of it to XB, and the delay at ff_hot is
+1.72 us. The schematic's own margin there is small, because the first
+inverter's gates (w 0.42, l 1) load X about as much as the drawn wiring does.

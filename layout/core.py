@@ -593,44 +593,45 @@ def draw_ota(layout):
 # A compact cell is a pmos row over an nmos row, set out in columns that each hold devices
 # of one row or of both. Drains and sources run in first metal to second-metal tracks in
 # the channels between the rows, gates to tracks in the channels outside them. A net that
-# reaches more than one channel rises on a first-metal spine, in a column of its own
-# between the devices or beside the rows.
+# reaches more than one channel rises on a first-metal spine in a column of its own, and
+# the supplies rise beside the rows.
 DEVICE_GAP = 0.5
 CHANNEL_PITCH = 0.5
-SPINE_PITCH = 0.5
 SPINE_MARGIN = 0.6
 ZONES = [("n", "G"), ("n", "SD"), ("p", "SD"), ("p", "G")]
 
 
-def terminals(device, upright):
+def turn(orientation):
+    """An upright unit is turned a quarter, a flipped one mirrored top to bottom."""
+    return db.DTrans(UPRIGHT if orientation == "upright" else 0, orientation == "flipped", 0, 0)
+
+
+def terminals(device, orientation):
     """Return the first-metal boxes of a unit's source, gate and drain as placed."""
     boxes = [shape.dbox for shape in device.shapes(device.layout().layer(*LAYERS["met1"])).each()]
     source, gate, drain = sorted(boxes, key=lambda box: box.center().x)
-    turn = db.DTrans(UPRIGHT if upright else 0, False, 0, 0)
-    return {"S": turn * source, "G": turn * gate, "D": turn * drain}
+    return {"S": turn(orientation) * source, "G": turn(orientation) * gate, "D": turn(orientation) * drain}
 
 
-def zone_of(side, terminal, upright):
-    """An upright device has its source at the bottom, wired on the gate side."""
-    return (side, "G" if terminal == "G" or (upright and terminal == "S") else "SD")
+def zone_of(side, terminal, orientation):
+    """An upright unit has its source at the bottom, wired on the gate side, and a
+    flipped one has its gate on the inner side, wired between the rows."""
+    if orientation == "flipped":
+        return (side, "SD" if terminal == "G" else "G")
+    return (side, "G" if terminal == "G" or (orientation == "upright" and terminal == "S") else "SD")
 
 
-def draw_compact(layout, name, columns):
-    """Draw columns of (pmos list, nmos list) or a spine's net, each device
-    (instance, unit, source, gate, drain) or with "upright" after its drain."""
-    cell = layout.create_cell(name)
-    units = {}
+def set_out(layout, name, columns, units):
+    """Place the columns from the left, each row centred in its column, and find where
+    every net reaches each channel."""
     devices = {"p": [], "n": []}
     spine_x = {}
     spans = {zone: {} for zone in ZONES}
-
-    def reach(zone, net, x):
-        left, right = spans[zone].get(net, (x, x))
-        spans[zone][net] = (min(left, x), max(right, x))
-
-    # set the columns out from the left, each row centred in its column
+    centres = {}
+    starts = []
     x = 0.0
     for column in columns:
+        starts.append(x)
         if isinstance(column, str):
             spine_x[column] = x + 0.13
             x += 0.26 + DEVICE_GAP
@@ -638,37 +639,55 @@ def draw_compact(layout, name, columns):
         widths = {}
         for side, row in zip("pn", column):
             for entry in row:
-                kind = entry[1]
-                if kind not in units:
-                    units[kind] = unit(layout, f"{name}_{kind}_unit")
-            widths[side] = sum(units[entry[1]].dbbox().transformed(
-                db.DTrans(UPRIGHT if entry[5:] else 0, False, 0, 0)).width() for entry in row)
+                if entry[1] not in units:
+                    units[entry[1]] = unit(layout, f"{name}_{entry[1]}_unit")
+            widths[side] = sum(units[entry[1]].dbbox().transformed(turn(entry[5:] and entry[5])).width()
+                               for entry in row)
             widths[side] += DEVICE_GAP * max(len(row) - 1, 0)
         width = max(widths.values())
         for side, row in zip("pn", column):
             start = x + (width - widths[side]) / 2
             for _, kind, *rest in row:
-                nets, upright = rest[:3], bool(rest[3:])
+                nets, orientation = rest[:3], (rest[3:] or [None])[0]
                 device = units[kind]
-                box = device.dbbox().transformed(db.DTrans(UPRIGHT if upright else 0, False, 0, 0))
+                box = device.dbbox().transformed(turn(orientation))
                 origin = start - box.left
-                devices[side].append((device, upright, origin, box, nets))
-                for (terminal, strap), net in zip(terminals(device, upright).items(), nets):
-                    reach(zone_of(side, terminal, upright), net, origin + strap.center().x)
+                devices[side].append((device, orientation, origin, box, nets))
+                for (terminal, strap), net in zip(terminals(device, orientation).items(), nets):
+                    position = origin + strap.center().x
+                    zone = zone_of(side, terminal, orientation)
+                    left, right = spans[zone].get(net, (position, position))
+                    spans[zone][net] = (min(left, position), max(right, position))
+                    centres.setdefault(net, []).append(position)
                 start += box.width() + DEVICE_GAP
         x += width + DEVICE_GAP
-    row_end = x - DEVICE_GAP
+    return devices, spine_x, spans, centres, starts, x - DEVICE_GAP
 
-    # give a spine beside the rows to the supplies and every other net in more than one channel
-    nets = set().union(*(spans[zone] for zone in ZONES))
-    beside = sorted(net for net in nets - set(spine_x)
-                    if net in ("VDD", "VSS") or sum(net in spans[zone] for zone in ZONES) > 1)
-    mean = {net: sum(sum(spans[zone][net]) for zone in ZONES if net in spans[zone])
-            / (2 * sum(net in spans[zone] for zone in ZONES)) for net in beside}
-    left_nets = sorted((net for net in beside if mean[net] < row_end / 2), key=lambda net: -mean[net])
-    right_nets = sorted((net for net in beside if mean[net] >= row_end / 2), key=lambda net: mean[net])
-    spine_x.update({net: -SPINE_MARGIN - index * SPINE_PITCH for index, net in enumerate(left_nets)})
-    spine_x.update({net: row_end + SPINE_MARGIN + index * SPINE_PITCH for index, net in enumerate(right_nets)})
+
+def draw_compact(layout, name, columns):
+    """Draw columns of (pmos list, nmos list) or a spine's net, each device
+    (instance, unit, source, gate, drain), with "upright" or "flipped" after its drain."""
+    cell = layout.create_cell(name)
+    units = {}
+
+    # give every net in more than one channel a spine column at the column edge nearest
+    # its terminals, except the supplies, which rise beside the rows
+    devices, spine_x, spans, centres, starts, row_end = set_out(layout, name, columns, units)
+    edges = [x - DEVICE_GAP / 2 for x in starts] + [row_end + DEVICE_GAP / 2]
+    inserts = {}
+    for net in sorted(centres):
+        if net in spine_x or net in ("VDD", "VSS") or sum(net in spans[zone] for zone in ZONES) < 2:
+            continue
+        mean = sum(centres[net]) / len(centres[net])
+        index = min(range(len(edges)), key=lambda index: abs(edges[index] - mean))
+        inserts.setdefault(index, []).append(net)
+    columns = [entry for index, column in enumerate(columns)
+               for entry in inserts.get(index, []) + [column]] + inserts.get(len(columns), [])
+    devices, spine_x, spans, centres, _, row_end = set_out(layout, name, columns, units)
+
+    # the supplies rise beside the rows, VSS on the left and VDD on the right
+    spine_x["VSS"] = -SPINE_MARGIN
+    spine_x["VDD"] = row_end + SPINE_MARGIN
     left_edge = min([0.0] + list(spine_x.values())) - SPINE_MARGIN
     right_edge = max([row_end] + list(spine_x.values())) + SPINE_MARGIN
 
@@ -702,14 +721,13 @@ def draw_compact(layout, name, columns):
 
     # place the devices, nmos bottoms and pmos tops level, and run each terminal to its track
     for side in "pn":
-        for device, upright, origin, box, nets in devices[side]:
+        for device, orientation, origin, box, nets in devices[side]:
             y = row_y[side] - (box.bottom if side == "n" else box.top)
-            cell.insert(db.DCellInstArray(device.cell_index(),
-                                          db.DTrans(UPRIGHT if upright else 0, False, snap(origin), snap(y))))
-            for (terminal, strap), net in zip(terminals(device, upright).items(), nets):
+            cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(snap(origin), snap(y)) * turn(orientation)))
+            for (terminal, strap), net in zip(terminals(device, orientation).items(), nets):
                 strap = strap.moved(db.DVector(origin, y))
                 x = strap.center().x
-                track = tracks[zone_of(side, terminal, upright)][net]
+                track = tracks[zone_of(side, terminal, orientation)][net]
                 start = strap.bottom + 0.1 if track < strap.bottom else strap.top - 0.1
                 rect(cell, "met1", x - 0.115, start, x + 0.115, track)
                 via_stack(cell, x, track, "met1", "met2", along="y")
@@ -747,8 +765,8 @@ def label_ports(cell, tracks, spans, ports):
 
 # comparator
 # The pair sits side by side between its dummies over its mirror load. X, the slow node,
-# rises on a spine beside the pair, and XB on its own spine one column further, so that
-# the two do not run side by side.
+# rises on a short spine beside the pair to the first inverter, whose gates face each
+# other between the rows, and XB on its own spine one column further.
 COMPARATOR_COLUMNS = [
     ([("XMEP", "logicp", "VDD", "EN", "ENB")], [("XMEN", "logicn", "VSS", "EN", "ENB")]),
     ([("XMOFF", "logicp", "NR", "EN", "VDD")], [("XMRS", "switch", "NR", "EN", "NRS")]),
@@ -759,8 +777,8 @@ COMPARATOR_COLUMNS = [
       ("XM2", "pair", "TAIL", "REF", "X"), ("XMD2", "pair", "VDD", "VDD", "VDD")],
      [("XM3", "mirror", "X1", "X1", "VSS"), ("XM4", "mirror", "VSS", "X1", "X")]),
     "X",
-    ([("XMI1P", "slowp", "VDD", "X", "XB")],
-     [("XMC", "logicn", "X", "ENB", "VSS"), ("XMI1N", "slown", "VSS", "X", "XB")]),
+    ([("XMI1P", "slowp", "VDD", "X", "XB", "flipped")],
+     [("XMC", "logicn", "X", "ENB", "VSS"), ("XMI1N", "slown", "VSS", "X", "XB", "flipped")]),
     "XB",
     ([("XMI2P", "fastp", "VDD", "XB", "Q")], [("XMI2N", "fastn", "VSS", "XB", "Q")]),
 ]
@@ -773,14 +791,15 @@ def draw_comparator(layout):
 
 
 # startup
-# The kick device is turned upright so that its 10 um width lies along the row.
+# The kick device is turned upright so that its 10 um width lies along the row, and the
+# kick inverter's gates face each other between the rows, which saves a track row.
 STARTUP_COLUMNS = [
     ([("XMEP", "logicp", "VDD", "EN", "ENB")], [("XMEN", "logicn", "VSS", "EN", "ENB")]),
     ([("XMHP", "logicp", "VDD", "HOLD", "HOLDB")], [("XMHN", "logicn", "VSS", "HOLD", "HOLDB")]),
     ([("XMPU", "pullup", "PG", "EN", "VDD")],
      [("XMDA", "logicn", "VA", "ENB", "VSS"), ("XMDB", "logicn", "VSS", "ENB", "VB")]),
-    ([("XMIP", "invp", "VDD", "ALIVE", "KICK")],
-     [("XMDS", "logicn", "VSS", "ENB", "ALIVE"), ("XMIN", "invn", "VSS", "ALIVE", "KICK")]),
+    ([("XMIP", "invp", "VDD", "ALIVE", "KICK", "flipped")],
+     [("XMDS", "logicn", "VSS", "ENB", "ALIVE"), ("XMIN", "invn", "VSS", "ALIVE", "KICK", "flipped")]),
     ([("XMSN", "sense", "ALIVE", "PG", "VDD")],
      [("XMSK", "sink", "ALIVE", "NB", "VSS"), ("XMK1", "switch", "PG", "KICK", "K1"),
       ("XMK2", "switch", "K1", "HOLDB", "K2"), ("XMK3", "kick", "VSS", "NB", "K2", "upright")]),
@@ -791,6 +810,7 @@ def draw_startup(layout):
     cell, tracks, spans = draw_compact(layout, "startup", STARTUP_COLUMNS)
     label_ports(cell, tracks, spans, ["PG", "VA", "VB", "NB", "HOLD", "EN"])
     return cell
+
 
 DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota,
             "comparator": draw_comparator, "startup": draw_startup}

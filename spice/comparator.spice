@@ -1,5 +1,6 @@
 * comparator
-* The pair's gates are 1 um2, so OUT of the OTA carries about 7 fF from here (gate area estimate).
+* OUT of the OTA carries 2.6 fF from the drawn cell (charge of IN over a 60 mV step
+* in the comparator_delay bench, every corner).
 .subckt comparator VDD VSS IN REF NB EN Q
 
 * enable inverter

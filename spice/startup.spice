@@ -22,15 +22,16 @@ XMDS ALIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 
 * core current sense, about 1/7 of a mirror unit
 XMSN ALIVE PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 50 nA sink, so the kick stops once the core passes about 350 nA, 60 % of its current at -40 C,
-* and the OTA settles only the last 100 mV of PG within the six start cycles
+* 50 nA sink, so the kick stops once the core passes about 350 nA (298 to 412 nA over the
+* corners, at most 81 % of the run current), and the OTA settles only the last 100 mV of PG
+* within the six start cycles
 XMSK ALIVE NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kick while the core is dead, long devices to keep the crowbar current small
 XMIP KICK ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width; l 2 keeps the crowbar current small while ALIVE moves slowly
 XMIN KICK ALIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same length as its pmos
 
-* kick path, 4 uA from PG, off in hold and when NB is down
+* kick path, about 3 uA from PG, off in hold and when NB is down
 XMK1 PG KICK K1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMK2 K1 HOLDB K2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMK3 K2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
