@@ -328,5 +328,6 @@ XB now rise on spines in columns of their own beside the devices that they
 join, with a device column between X and XB, and the first inverter's gates
 face each other between the rows, so that X stays in the two middle channels.
 X carries 4.9 fF of wiring, 0.2 fF of it to XB, and the delay at ff_hot is
-1.72 us. The schematic's own margin there is small, because the first
-inverter's gates (w 0.42, l 1) load X about as much as the drawn wiring does.
+1.72 us. The schematic itself gives 1.03 us there, and the largest device load
+on X is the first inverter's pair of gates (w 0.42, l 1, about 3.5 fF of gate
+oxide each).
