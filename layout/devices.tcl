@@ -33,6 +33,7 @@ unit ota_sink_unit nfet_01v8 w 2 l 16 nf 1 guard 0
 unit ota_ncas_unit nfet_01v8 w 1 l 1 nf 1 guard 0
 unit ota_casd_unit nfet_01v8 w 0.42 l 3 nf 1 guard 0
 unit ota_shift_unit nfet_01v8_lvt w 2 l 2 nf 1 guard 0
+
 # comparator
 # Every unit has its gate contact on one side only, the side away from its drain and
 # source wiring: nmos at the bottom, pmos at the top.
