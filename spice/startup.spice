@@ -23,7 +23,7 @@ XMDS ALIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * core current sense, about 1/7 of a mirror unit
 XMSN ALIVE PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 50 nA sink, so the kick stops once the core passes about 350 nA (298 to 412 nA over the
-* corners, at most 81 % of the run current), and the OTA settles only PG's last 0.1 to 0.2 V
+* corners, at most 81 % of the run current), and the OTA settles at most PG's last 0.22 V
 * within the six start cycles
 XMSK ALIVE NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
