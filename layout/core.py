@@ -681,6 +681,229 @@ def draw_ptat_res(layout):
     return cell
 
 
+# compact cells
+# A compact cell is a pmos row over an nmos row, set out in columns that each hold devices
+# of one row or of both. Drains and sources run in first metal to second-metal tracks in
+# the channels between the rows, gates to tracks in the channels outside them. A net that
+# reaches more than one channel rises on a first-metal spine in a column of its own, and
+# the supplies rise beside the rows.
+DEVICE_GAP = 0.5
+CHANNEL_PITCH = 0.5
+SPINE_MARGIN = 0.6
+ZONES = [("n", "G"), ("n", "SD"), ("p", "SD"), ("p", "G")]
+
+
+def turn(orientation):
+    """An upright unit is turned a quarter, a flipped one mirrored top to bottom."""
+    return db.DTrans(UPRIGHT if orientation == "upright" else 0, orientation == "flipped", 0, 0)
+
+
+def terminals(device, orientation):
+    """Return the first-metal boxes of a unit's source, gate and drain as placed."""
+    boxes = [shape.dbox for shape in device.shapes(device.layout().layer(*LAYERS["met1"])).each()]
+    source, gate, drain = sorted(boxes, key=lambda box: box.center().x)
+    return {"S": turn(orientation) * source, "G": turn(orientation) * gate, "D": turn(orientation) * drain}
+
+
+def zone_of(side, terminal, orientation):
+    """An upright unit has its source at the bottom, wired on the gate side, and a
+    flipped one has its gate on the inner side, wired between the rows."""
+    if orientation == "flipped":
+        return (side, "SD" if terminal == "G" else "G")
+    return (side, "G" if terminal == "G" or (orientation == "upright" and terminal == "S") else "SD")
+
+
+def set_out(layout, name, columns, units):
+    """Place the columns from the left, each row centred in its column, and find where
+    every net reaches each channel."""
+    devices = {"p": [], "n": []}
+    spine_x = {}
+    spans = {zone: {} for zone in ZONES}
+    centres = {}
+    starts = []
+    x = 0.0
+    for column in columns:
+        starts.append(x)
+        if isinstance(column, str):
+            spine_x[column] = x + 0.13
+            x += 0.26 + DEVICE_GAP
+            continue
+        widths = {}
+        for side, row in zip("pn", column):
+            for entry in row:
+                if entry[1] not in units:
+                    units[entry[1]] = unit(layout, f"{name}_{entry[1]}_unit")
+            widths[side] = sum(units[entry[1]].dbbox().transformed(turn(entry[5:] and entry[5])).width()
+                               for entry in row)
+            widths[side] += DEVICE_GAP * max(len(row) - 1, 0)
+        width = max(widths.values())
+        for side, row in zip("pn", column):
+            start = x + (width - widths[side]) / 2
+            for _, kind, *rest in row:
+                nets, orientation = rest[:3], (rest[3:] or [None])[0]
+                device = units[kind]
+                box = device.dbbox().transformed(turn(orientation))
+                origin = start - box.left
+                devices[side].append((device, orientation, origin, box, nets))
+                for (terminal, strap), net in zip(terminals(device, orientation).items(), nets):
+                    position = origin + strap.center().x
+                    zone = zone_of(side, terminal, orientation)
+                    left, right = spans[zone].get(net, (position, position))
+                    spans[zone][net] = (min(left, position), max(right, position))
+                    centres.setdefault(net, []).append(position)
+                start += box.width() + DEVICE_GAP
+        x += width + DEVICE_GAP
+    return devices, spine_x, spans, centres, starts, x - DEVICE_GAP
+
+
+def draw_compact(layout, name, columns):
+    """Draw columns of (pmos list, nmos list) or a spine's net, each device
+    (instance, unit, source, gate, drain), with "upright" or "flipped" after its drain."""
+    cell = layout.create_cell(name)
+    units = {}
+
+    # give every net in more than one channel a spine column at the column edge nearest
+    # its terminals, except the supplies, which rise beside the rows
+    devices, spine_x, spans, centres, starts, row_end = set_out(layout, name, columns, units)
+    edges = [x - DEVICE_GAP / 2 for x in starts] + [row_end + DEVICE_GAP / 2]
+    inserts = {}
+    for net in sorted(centres):
+        if net in spine_x or net in ("VDD", "VSS") or sum(net in spans[zone] for zone in ZONES) < 2:
+            continue
+        mean = sum(centres[net]) / len(centres[net])
+        index = min(range(len(edges)), key=lambda index: abs(edges[index] - mean))
+        inserts.setdefault(index, []).append(net)
+    columns = [entry for index, column in enumerate(columns)
+               for entry in inserts.get(index, []) + [column]] + inserts.get(len(columns), [])
+    devices, spine_x, spans, centres, _, row_end = set_out(layout, name, columns, units)
+
+    # the supplies rise beside the rows, VSS on the left and VDD on the right
+    spine_x["VSS"] = -SPINE_MARGIN
+    spine_x["VDD"] = row_end + SPINE_MARGIN
+    left_edge = min([0.0] + list(spine_x.values())) - SPINE_MARGIN
+    right_edge = max([row_end] + list(spine_x.values())) + SPINE_MARGIN
+
+    # stretch the spans to their spines, and to 1 um at least
+    for zone in ZONES:
+        for net, (left, right) in spans[zone].items():
+            if net in spine_x:
+                left, right = min(left, spine_x[net]), max(right, spine_x[net])
+            middle = (left + right) / 2
+            spans[zone][net] = (min(left, middle - 0.5), max(right, middle + 0.5))
+
+    # stack the channels and rows from the substrate tap up
+    tracks = {}
+    row_y = {}
+    cursor = 1.0
+    for zone in ZONES:
+        if zone == ("p", "SD"):
+            well_y = cursor - 0.3
+            cursor += 0.2
+        offsets, count = assign_tracks(spans[zone], CHANNEL_PITCH, gap=0.6)
+        tracks[zone] = {net: cursor - 0.25 - offset for net, offset in offsets.items()}
+        cursor += count * CHANNEL_PITCH + 0.35
+        if zone == ("n", "G"):
+            row_y["n"] = cursor
+            cursor += max(box.height() for _, _, _, box, _ in devices["n"]) + 0.35
+        elif zone == ("p", "SD"):
+            cursor += max(box.height() for _, _, _, box, _ in devices["p"])
+            row_y["p"] = cursor
+            cursor += 0.35
+    tap_y = cursor + 0.45
+
+    # place the devices, nmos bottoms and pmos tops level, and run each terminal to its track
+    for side in "pn":
+        for device, orientation, origin, box, nets in devices[side]:
+            y = row_y[side] - (box.bottom if side == "n" else box.top)
+            cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(snap(origin), snap(y)) * turn(orientation)))
+            for (terminal, strap), net in zip(terminals(device, orientation).items(), nets):
+                strap = strap.moved(db.DVector(origin, y))
+                x = strap.center().x
+                track = tracks[zone_of(side, terminal, orientation)][net]
+                start = strap.bottom + 0.1 if track < strap.bottom else strap.top - 0.1
+                rect(cell, "met1", x - 0.115, start, x + 0.115, track)
+                via_stack(cell, x, track, "met1", "met2", along="y")
+
+    # run the tracks and the spines
+    for zone in ZONES:
+        for net, (left, right) in spans[zone].items():
+            y = tracks[zone][net]
+            rect(cell, "met2", left - 0.16, y - 0.16, right + 0.16, y + 0.16)
+    for net, x in spine_x.items():
+        ys = [tracks[zone][net] for zone in ZONES if net in tracks[zone]]
+        low = 0.2 if net == "VSS" else min(ys)
+        high = tap_y + 0.2 if net == "VDD" else max(ys)
+        rect(cell, "met1", x - 0.115, low - 0.16, x + 0.115, high + 0.16)
+        for y in ys:
+            via_stack(cell, x, y, "met1", "met2", along="y")
+
+    # tap the substrate below and the well above
+    tap_strip(cell, left_edge, 0.0, right_edge, 0.41, "p")
+    tap_strip(cell, left_edge, tap_y, right_edge, tap_y + 0.41, "n")
+    rect(cell, "nwell", left_edge - 0.3, well_y, right_edge + 0.3, tap_y + 0.71)
+    label(cell, "met1", "VSS", left_edge + 0.3, 0.2)
+    label(cell, "met1", "VDD", left_edge + 0.3, tap_y + 0.2)
+    print(f"{name}: {len(devices['p']) + len(devices['n'])} devices placed, "
+          f"{sum(len(tracks[zone]) for zone in ZONES)} tracks, {len(spine_x)} spines", flush=True)
+    return cell, tracks, spans
+
+
+def label_ports(cell, tracks, spans, ports):
+    """Label each port on the left end of its first track."""
+    for net in ports:
+        zone = next(zone for zone in ZONES if net in tracks[zone])
+        label(cell, "met2", net, spans[zone][net][0], tracks[zone][net])
+
+
+# comparator
+# The pair sits side by side between its dummies over its mirror load. X, the slow node,
+# rises on a short spine beside the pair to the first inverter, whose gates face each
+# other between the rows, and XB on its own spine one column further.
+COMPARATOR_COLUMNS = [
+    ([("XMEP", "logicp", "VDD", "EN", "ENB")], [("XMEN", "logicn", "VSS", "EN", "ENB")]),
+    ([("XMOFF", "logicp", "NR", "EN", "VDD")], [("XMRS", "switch", "NR", "EN", "NRS")]),
+    ([("XMRP", "tail", "VDD", "NR", "NR")], [("XMR", "ref", "NRS", "NB", "VSS")]),
+    ([("XMT", "tail", "VDD", "NR", "TAIL")], []),
+    "X1",
+    ([("XMD1", "pair", "VDD", "VDD", "VDD"), ("XM1", "pair", "X1", "IN", "TAIL"),
+      ("XM2", "pair", "TAIL", "REF", "X"), ("XMD2", "pair", "VDD", "VDD", "VDD")],
+     [("XM3", "mirror", "X1", "X1", "VSS"), ("XM4", "mirror", "VSS", "X1", "X")]),
+    "X",
+    ([("XMI1P", "slowp", "VDD", "X", "XB", "flipped")],
+     [("XMC", "logicn", "X", "ENB", "VSS"), ("XMI1N", "slown", "VSS", "X", "XB", "flipped")]),
+    "XB",
+    ([("XMI2P", "fastp", "VDD", "XB", "Q")], [("XMI2N", "fastn", "VSS", "XB", "Q")]),
+]
+
+
+def draw_comparator(layout):
+    cell, tracks, spans = draw_compact(layout, "comparator", COMPARATOR_COLUMNS)
+    label_ports(cell, tracks, spans, ["IN", "REF", "NB", "EN", "Q"])
+    return cell
+
+
+# startup
+# The kick device is turned upright so that its 10 um width lies along the row, and the
+# kick inverter's gates face each other between the rows, which saves a track row.
+STARTUP_COLUMNS = [
+    ([("XMEP", "logicp", "VDD", "EN", "ENB")], [("XMEN", "logicn", "VSS", "EN", "ENB")]),
+    ([("XMHP", "logicp", "VDD", "HOLD", "HOLDB")], [("XMHN", "logicn", "VSS", "HOLD", "HOLDB")]),
+    ([("XMPU", "pullup", "PG", "EN", "VDD")],
+     [("XMDA", "logicn", "VA", "ENB", "VSS"), ("XMDB", "logicn", "VSS", "ENB", "VB")]),
+    ([("XMIP", "invp", "VDD", "ALIVE", "KICK", "flipped")],
+     [("XMDS", "logicn", "VSS", "ENB", "ALIVE"), ("XMIN", "invn", "VSS", "ALIVE", "KICK", "flipped")]),
+    ([("XMSN", "sense", "ALIVE", "PG", "VDD")],
+     [("XMSK", "sink", "ALIVE", "NB", "VSS"), ("XMK1", "switch", "PG", "KICK", "K1"),
+      ("XMK2", "switch", "K1", "HOLDB", "K2"), ("XMK3", "kick", "VSS", "NB", "K2", "upright")]),
+]
+
+
+def draw_startup(layout):
+    cell, tracks, spans = draw_compact(layout, "startup", STARTUP_COLUMNS)
+    label_ports(cell, tracks, spans, ["PG", "VA", "VB", "NB", "HOLD", "EN"])
+    return cell
+
+
 # bias
 DIODE_PITCH = 5.0
 DIODE_ORDER = ["D", "MD1", "MD2", "D"]
@@ -806,10 +1029,10 @@ CALSW_PORTS = ["VA", "VB", "PG", "OUT", "INP", "INN", "NB", "CAL", "PRESET"]
 RISER = 0.2
 JOG = 0.45
 COLUMN_GAP = 0.3
-CHANNEL_PITCH = 0.6
+SWITCH_TRACK_PITCH = 0.6
 
 
-def terminals(child):
+def strap_shapes(child):
     """Find a kit device unit's first-metal source, gate and drain shapes, left to right."""
     index = child.layout().layer(*LAYERS["met1"])
     boxes = sorted((shape.dbbox() for shape in child.shapes(index).each()), key=lambda box: box.center().x)
@@ -831,7 +1054,7 @@ def draw_calsw(layout):
     cell = layout.create_cell("calsw")
 
     # set out the columns and the two rows
-    shapes = {kind: terminals(units[kind]) for kind in kinds if kind != "cap"}
+    shapes = {kind: strap_shapes(units[kind]) for kind in kinds if kind != "cap"}
     columns = []
     x = 1.6
     for name, row, kind, drain, gate, source in CALSW_DEVICES:
@@ -852,10 +1075,10 @@ def draw_calsw(layout):
                 ends[net] = (min(left, riser_x), max(right, riser_x))
     ends["DELAY"] = (ends["DELAY"][0], right_edge + 1.0)
     tracks, count = assign_tracks({net: (left - 0.4, right + 0.4) for net, (left, right) in ends.items()},
-                                  CHANNEL_PITCH, gap=0.5)
+                                  SWITCH_TRACK_PITCH, gap=0.5)
     channel_bottom = n_top + 0.6
-    track_y = {net: channel_bottom + count * CHANNEL_PITCH + offset for net, offset in tracks.items()}
-    p_y = channel_bottom + count * CHANNEL_PITCH + 0.6 + 0.5
+    track_y = {net: channel_bottom + count * SWITCH_TRACK_PITCH + offset for net, offset in tracks.items()}
+    p_y = channel_bottom + count * SWITCH_TRACK_PITCH + 0.6 + 0.5
     p_top = p_y + 0.7
     vdd_y = p_top + 0.9
     vss_y = 0.5
@@ -926,8 +1149,8 @@ def draw_calsw(layout):
     return cell
 
 
-DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "ptat_res": draw_ptat_res, "bias": draw_bias,
-            "calsw": draw_calsw}
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "ptat_res": draw_ptat_res,
+            "comparator": draw_comparator, "startup": draw_startup, "bias": draw_bias, "calsw": draw_calsw}
 
 
 def main():

@@ -1,5 +1,6 @@
 * comparator
-* The pair's gates are 1 um2, so OUT of the OTA carries about 7 fF from here (gate area estimate).
+* OUT of the OTA carries 2.6 fF from the drawn cell (charge of IN over a 60 mV step
+* in the comparator_delay bench, every corner).
 .subckt comparator VDD VSS IN REF NB EN Q
 
 * enable inverter
@@ -18,6 +19,10 @@ XMT TAIL NR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * input pair, X rises when IN is above REF
 XM1 X1 IN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 X REF TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pair dummies, one at each end of the row, every terminal on VDD
+XMD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the pair, so both halves see the same neighbours
+XMD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the pair
 
 * mirror load
 XM3 X1 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
