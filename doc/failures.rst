@@ -362,3 +362,16 @@ X carries 4.9 fF of wiring, 0.2 fF of it to XB, and the delay at ff_hot is
 1.72 us. The schematic itself gives 1.03 us there, and the largest device load
 on X is the first inverter's pair of gates (w 0.42, l 1, about 3.5 fF of gate
 oxide each).
+
+Start-up release too near the cold run current
+----------------------------------------------
+
+The first startup_release row (``signoff run signoff/startup.toml``) put the
+kick's release at 347.5, 411.8 and 297.8 nA at tt, ss_cold and ff_hot, under a
+470 nA limit taken as 80 % of 580 nA, the core's current at -40 C on typical
+resistors. The bench's own operating point gives 511 nA at ss_cold and -40 C,
+and R1's -2,500 ppm/K, which ngspice drops, takes that to about 430 nA in
+silicon, so the release sat at 95 % of the cold run current, where the sense
+and sink mismatch could leave the kick on in run. The sink XMSK was lengthened
+from l 8 to l 10 (about 40 nA), which moves the release to 275.1, 327.9 and
+234.1 nA, and the row's limit is 345 nA, 80 % of 430 nA.

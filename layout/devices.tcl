@@ -60,7 +60,7 @@ unit startup_logicp_unit pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
 unit startup_logicn_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
 unit startup_pullup_unit pfet_01v8 w 1 l 0.5 nf 1 guard 0 topc 1 botc 0
 unit startup_sense_unit pfet_01v8_lvt w 0.84 l 20 nf 1 guard 0 topc 1 botc 0
-unit startup_sink_unit nfet_01v8 w 1 l 8 nf 1 guard 0 topc 0 botc 1
+unit startup_sink_unit nfet_01v8 w 1 l 10 nf 1 guard 0 topc 0 botc 1
 unit startup_invp_unit pfet_01v8 w 0.42 l 2 nf 1 guard 0 topc 1 botc 0
 unit startup_invn_unit nfet_01v8 w 0.42 l 2 nf 1 guard 0 topc 0 botc 1
 unit startup_switch_unit nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 0 botc 1
