@@ -53,7 +53,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off the whole sensor and each drawn cell
-CONFIGS := $(CONFIG) signoff/ptat_core.toml signoff/ota.toml
+CONFIGS := $(CONFIG) signoff/ptat_core.toml signoff/ota.toml signoff/dac.toml
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

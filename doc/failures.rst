@@ -312,3 +312,21 @@ ss_cold and -40 C (``--corner ss_cold --at temp=-40 --samples 5``), so the
 benches keep the header's reltol. Nodesets on the core nets with INP and INN
 alone, leaving out OUT and the OTA loads, agreed within 0.001 C in the same
 runs but gave 72 gmin stepping failures in the 60 samples at ff_hot.
+
+Trim DAC's first draw
+---------------------
+
+The first extraction of the drawn ``dac`` (``signoff extract signoff/dac.toml
+dac``) shorted TRIMP to TRIMN. The first-metal bar that joins each switch
+pair's sources ran up to the drains' rows, so every bit node touched both trim
+rails. The bar now stops at the sources. The next extraction left the last
+diode of the 5:1 mirror off pgate, because the gate bar ended at the gate
+strips and that drain lies 0.05 um beyond them. The bar now reaches it.
+
+The first DRC of the cell (``signoff run signoff/dac.toml --only drc``) gave
+errors in both decks. The tap columns and the ring's strips put contacts on top
+of each other where they crossed, so the ring is now drawn between the columns.
+The nitride cuts (npc) of each inverter's two gate contacts stood 0.25 um
+apart, under the 0.27 um of rule npc.2, and one box now covers both. The
+inverter's drain link left a 0.04 um notch in first metal beside the output
+contact, and now starts below it. Both decks then reported no error.

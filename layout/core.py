@@ -17,7 +17,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "nsdm": (93, 44), "psdm": (94, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
 }
 
@@ -589,7 +589,351 @@ def draw_ota(layout):
     return cell
 
 
-DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota}
+# dac
+# Unit places of the array, top row first. Digits are the bits' units, R the
+# reference diode, X a dummy, F the fixed unit, H and h the half cell's switched
+# and lower units, Q and q the same for the fixed half. Every group is point
+# symmetric about the centre, except D0 and F, which mirror each other.
+DAC_ARRAY = [
+    "XR5R4R4R5R",
+    "54R5335R45",
+    "R54R55R45R",
+    "5R354453R5",
+    "R521qh025R",
+    "R52FHQ125R",
+    "5R354453R5",
+    "R54R55R45R",
+    "54R5335R45",
+    "R5R4R4R5RX",
+]
+DAC_MIRROR = {"0": "F", "F": "0"}
+CELL_PITCH = 11.2
+UNIT_X = 4.98
+UNIT_Y = 0.155
+SWITCH_X = UNIT_X + 5.2
+SWITCH_SHIFT = 0.31
+SWITCH_DY = 0.7
+RAIL_Y = 1.35
+BAND_HALF = 1.6
+DAC_TRACK_PITCH = 0.5
+CHANNEL_MARGIN = 0.55
+SPINE_PITCH = 0.8
+INVERTER_PITCH = 2.0
+INVERTERS = ["D5", "D4", "D3", "D2", "D1", "D0", "HALF"]
+MIRROR_STEP = 9.25
+MIRROR_ORDER = ["PD", "PD", "PO", "PD", "PD", "PD"]
+RIGHT_NETS = {"bit0", "bit1", "bit2", "bit3", "bit4", "bit5"}
+
+# Pin places in a cell, from the tap column's left edge and the band's centre
+GATE_PIN = (UNIT_X - 2.0, UNIT_Y + 0.62)
+DRAIN_PIN = (UNIT_X + 4.145, 0.0)
+SOURCE_PIN = (UNIT_X - 4.145, 0.0)
+PLUS_GATE_PIN = (SWITCH_X - 0.33, SWITCH_DY)
+MINUS_GATE_PIN = (SWITCH_X + SWITCH_SHIFT + 0.33, -SWITCH_DY)
+
+
+def complement(signal):
+    return f"{signal.lower()}_b"
+
+
+def dac_cell_plan(kind):
+    """Return the switch gates (plus, minus) and the pins of one array place.
+
+    Each pin is (net, place, toward the centre), the last for the stacks'
+    inner nodes, which meet in the channel between the two middle rows.
+    """
+    if kind.isdigit():
+        signal = f"D{kind}"
+        return (signal, complement(signal)), [
+            ("gate", GATE_PIN, False), (f"bit{kind}", DRAIN_PIN, False),
+            (signal, PLUS_GATE_PIN, False), (complement(signal), MINUS_GATE_PIN, False)]
+    if kind == "R":
+        return (None, None), [("gate", GATE_PIN, False)]
+    if kind == "F":
+        return (None, "VDD"), [("gate", GATE_PIN, False), ("VDD", MINUS_GATE_PIN, False)]
+    if kind == "Q":
+        return (None, "VDD"), [("gate", GATE_PIN, False), ("VDD", MINUS_GATE_PIN, False),
+                               ("fixed_half_stack", SOURCE_PIN, True)]
+    if kind == "H":
+        return ("half_b", "HALF"), [("gate", GATE_PIN, False), ("half_b", PLUS_GATE_PIN, False),
+                                    ("HALF", MINUS_GATE_PIN, False),
+                                    ("half_cell_stack", SOURCE_PIN, True)]
+    if kind == "h":
+        return (None, None), [("gate", GATE_PIN, False), ("half_cell_stack", DRAIN_PIN, True)]
+    if kind == "q":
+        return (None, None), [("gate", GATE_PIN, False), ("fixed_half_stack", DRAIN_PIN, True)]
+    return (None, None), []
+
+
+def check_dac_array():
+    """Check the point symmetry of the array and report each group's centroid."""
+    rows, columns = len(DAC_ARRAY), len(DAC_ARRAY[0])
+    pairs = {"H": "H", "h": "H", "Q": "Q", "q": "Q"}
+    places = {}
+    for row, line in enumerate(DAC_ARRAY):
+        for column, kind in enumerate(line):
+            partner = DAC_ARRAY[rows - 1 - row][columns - 1 - column]
+            if pairs.get(partner, DAC_MIRROR.get(partner, partner)) != pairs.get(kind, kind):
+                raise ValueError(f"dac: place {row},{column} ({kind}) mirrors {partner}")
+            places.setdefault(pairs.get(kind, kind), []).append((row, column))
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    for kind in sorted(places):
+        spots = places[kind]
+        row = sum(spot[0] for spot in spots) / len(spots) - centre[0]
+        column = sum(spot[1] for spot in spots) / len(spots) - centre[1]
+        print(f"dac: group {kind}, {len(spots)} units, centroid off by {row:+.2f} rows {column:+.2f} columns",
+              flush=True)
+
+
+def draw_dac_unit(cell, unit_cell, x0, y0, kind):
+    """Draw one array place: tap column, unit and its switch pair."""
+    tap_strip_x = x0
+    place(cell, unit_cell, x0 + UNIT_X, y0 + UNIT_Y)
+    source_x, drain_x = x0 + UNIT_X - 4.145, x0 + UNIT_X + 4.145
+    gate_y = y0 + UNIT_Y + 0.62
+
+    # tie the source to the tap column, except in a stack's upper unit
+    if kind not in "HQ":
+        rect(cell, "met1", tap_strip_x + 0.41, y0 - 0.3, source_x + 0.115, y0 + 0.3)
+    if kind == "X":
+        rect(cell, "met1", source_x - 0.115, y0 + 0.3, source_x + 0.25, gate_y + 0.115)
+    if kind in "XR":
+        rect(cell, "met1", drain_x - 0.25, y0 + 0.3, drain_x + 0.115, gate_y + 0.115)
+
+
+def draw_dac_switches(cell, switch_cell, x0, y0, plus, minus):
+    """Draw the stacked switch pair beside a unit, sources joined on the unit's drain."""
+    plus_x = x0 + SWITCH_X
+    minus_x = plus_x + SWITCH_SHIFT
+    middle = plus_x + 0.155
+    drain_x = x0 + UNIT_X + 4.145
+    top = SWITCH_DY - 0.28 if plus else 0.13
+    bottom = -SWITCH_DY + 0.28 if minus else -0.13
+    rect(cell, "met1", drain_x, y0 - 0.13, middle, y0 + 0.13)
+    rect(cell, "met1", middle - 0.21, y0 + bottom, middle + 0.21, y0 + top)
+    # The pair's own nsdm leaves a gap under the 0.38 um spacing, so one box covers both.
+    rect(cell, "nsdm", plus_x - 0.18, y0 - SWITCH_DY - 0.665, plus_x + 0.49, y0 + SWITCH_DY + 0.665)
+    for gate, x, turn, side in ((plus, plus_x, 1, 1), (minus, minus_x, 3, -1)):
+        if gate is None:
+            continue
+        cell.insert(db.DCellInstArray(switch_cell.cell_index(),
+                                      db.DTrans(turn, False, snap(x), snap(y0 + side * SWITCH_DY))))
+        rect(cell, "met1", middle - 0.21, y0 + side * (SWITCH_DY + 0.28),
+             middle + 0.21, y0 + side * (RAIL_Y + 0.17))
+        square(cell, "via1", middle, y0 + side * RAIL_Y, 0.15)
+
+
+def draw_dac(layout):
+    units = {name: unit(layout, f"dac_{name}_unit")
+             for name in ("", "switch", "invn", "invp", "mirror", "copy") if name}
+    units["unit"] = unit(layout, "dac_unit")
+    cell = layout.create_cell("dac")
+    check_dac_array()
+    rows, columns = len(DAC_ARRAY), len(DAC_ARRAY[0])
+    right_edge = (columns + 2) * CELL_PITCH + 0.41
+
+    # bands from the bottom: dummy row, the array's rows, dummy row, logic and bias
+    bands = [{"kind": "dummy", "below": BAND_HALF + 0.9, "above": BAND_HALF, "pins": []}]
+    for row in range(rows):
+        line = DAC_ARRAY[rows - 1 - row]
+        bands.append({"kind": "array", "line": line, "row": row, "below": BAND_HALF,
+                      "above": BAND_HALF, "pins": []})
+    bands.append({"kind": "dummy", "below": BAND_HALF, "above": BAND_HALF + 0.9, "pins": []})
+    bands.append({"kind": "logic", "below": 0.3, "above": 5.9, "pins": []})
+    logic_band = len(bands) - 1
+    centre_channel = rows // 2
+
+    # collect the pins; each goes to the channel above or below its band
+    for index, band in enumerate(bands):
+        if band["kind"] != "array":
+            continue
+        upward = band["row"] >= rows // 2
+        for column, kind in enumerate(band["line"]):
+            x0 = (column + 1) * CELL_PITCH
+            for net, (dx, dy), inward in dac_cell_plan(kind)[1]:
+                up = upward != inward
+                band["pins"].append((net, x0 + dx, dy, index if up else index - 1))
+
+    # logic band: inverters, then the bias copy and its mirror
+    inverter_x = [2.0 + INVERTER_PITCH * k for k in range(len(INVERTERS))]
+    bias_x0 = inverter_x[-1] + 2.6
+    mirror_x = [bias_x0 + 5.67 + MIRROR_STEP * k for k in range(len(MIRROR_ORDER))]
+    copy_x = mirror_x[0] + 2.0
+    copy_y, mirror_y = 1.2, 3.6
+    logic_pins = bands[logic_band]["pins"]
+    for x, signal in zip(inverter_x, INVERTERS):
+        logic_pins.append((signal, x - 0.3, 1.65, logic_band - 1))
+        logic_pins.append((complement(signal), x + 0.545, 0.8, logic_band - 1))
+    logic_pins.append(("VDD", 0.6, 3.2, logic_band - 1))
+    logic_pins.append(("NB", copy_x, copy_y - 0.62, logic_band - 1))
+    output_x = mirror_x[MIRROR_ORDER.index("PO")] + 4.145
+    logic_pins.append(("gate", output_x, mirror_y, logic_band - 1))
+
+    # give nets in more than one channel a spine, bits on the right, the rest on the left
+    channels_of = {}
+    for band in bands:
+        for net, _, _, channel in band["pins"]:
+            channels_of.setdefault(net, set()).add(channel)
+    spine_nets = {net: (min(found), max(found)) for net, found in channels_of.items() if len(found) > 1}
+    left_spans = {net: span for net, span in spine_nets.items() if net not in RIGHT_NETS}
+    right_spans = {net: span for net, span in spine_nets.items() if net in RIGHT_NETS}
+    left_index, left_count = assign_tracks(left_spans, 1.0, gap=0.5)
+    right_index, right_count = assign_tracks(right_spans, 1.0, gap=0.5)
+    spine_x = {net: -1.2 + (offset + 0.25) * SPINE_PITCH for net, offset in left_index.items()}
+    spine_x.update({net: right_edge + 2.8 - (offset + 0.25) * SPINE_PITCH
+                    for net, offset in right_index.items()})
+    rail_x = {"TRIMP": right_edge + 1.2, "TRIMN": right_edge + 2.0}
+
+    # assign channel tracks from each net's pins to its spine
+    channel_count = len(bands) - 1
+    tracks = []
+    for channel in range(channel_count):
+        spans = {}
+        for band in bands:
+            for net, x, _, where in band["pins"]:
+                if where != channel:
+                    continue
+                left, right = spans.get(net, (x, x))
+                spans[net] = (min(left, x), max(right, x))
+        for net in spans:
+            if net in spine_x:
+                left, right = spans[net]
+                spans[net] = (min(left, spine_x[net]), max(right, spine_x[net]))
+        offsets, count = assign_tracks(spans, 1.0, gap=0.8)
+        tracks.append(({net: round(-(offset + 0.25)) for net, offset in offsets.items()}, spans, count))
+
+    # stack the bands and channels
+    band_y = []
+    cursor = 0.0
+    for index, band in enumerate(bands):
+        cursor += band["below"]
+        band_y.append(cursor)
+        cursor += band["above"]
+        if index < channel_count:
+            count = tracks[index][2]
+            cursor += 2 * CHANNEL_MARGIN + max(count - 1, 0) * DAC_TRACK_PITCH
+    track_y = {}
+    for channel, (indices, spans, count) in enumerate(tracks):
+        base = band_y[channel] + bands[channel]["above"] + CHANNEL_MARGIN
+        for net, index in indices.items():
+            track_y[channel, net] = base + index * DAC_TRACK_PITCH
+            left, right = spans[net]
+            rect(cell, "met2", left - 0.3, track_y[channel, net] - 0.15,
+                 right + 0.3, track_y[channel, net] + 0.15)
+    print(f"dac: {len(bands)} bands, tracks per channel "
+          f"{' '.join(str(count) for _, _, count in tracks)}", flush=True)
+
+    # draw the array places, dummies at both ends of every row
+    for index, band in enumerate(bands[:logic_band]):
+        y0 = band_y[index]
+        line = band["line"] if band["kind"] == "array" else "X" * columns
+        for column, kind in enumerate("X" + line + "X"):
+            x0 = column * CELL_PITCH
+            draw_dac_unit(cell, units["unit"], x0, y0, kind)
+            plus, minus = dac_cell_plan(kind)[0]
+            if plus or minus:
+                draw_dac_switches(cell, units["switch"], x0, y0, plus, minus)
+        if band["kind"] == "array":
+            first = CELL_PITCH + SWITCH_X
+            for net, side in (("TRIMP", 1), ("TRIMN", -1)):
+                y = y0 + side * RAIL_Y
+                rect(cell, "met2", first - 0.3, y - 0.15, rail_x[net] + 0.2, y + 0.15)
+                via_stack(cell, rail_x[net], y, "met2", "met3")
+    print(f"dac: {rows} x {columns} array placed with its dummy ring", flush=True)
+
+    # run the substrate tap columns and the ring's top and bottom
+    bottom = band_y[0] - BAND_HALF - 0.6
+    top_ring = band_y[logic_band - 1] + BAND_HALF + 0.6
+    for column in range(columns + 3):
+        x = column * CELL_PITCH
+        tap_strip(cell, x, bottom, x + 0.41, top_ring + 0.41, "p")
+    for y in (bottom, top_ring):
+        for column in range(columns + 2):
+            x = column * CELL_PITCH
+            tap_strip(cell, x + 0.41, y, x + CELL_PITCH, y + 0.41, "p")
+    label(cell, "met1", "VSS", 0.2, band_y[1])
+
+    # draw the logic band
+    y0 = band_y[logic_band]
+    draw_dac_logic(cell, units, y0, inverter_x, bias_x0, mirror_x, copy_x, copy_y, mirror_y)
+    rect(cell, "met1", 0, top_ring, 0.41, y0)
+
+    # bring every pin onto its channel track
+    for index, band in enumerate(bands):
+        for net, x, dy, channel in band["pins"]:
+            y = band_y[index] + dy
+            via_stack(cell, x, y, "met1", "met3", along="y")
+            stub(cell, x, y, track_y[channel, net], width=0.4)
+            via_stack(cell, x, track_y[channel, net], "met2", "met3")
+
+    # join each net's tracks on its spine
+    for net, x in spine_x.items():
+        ys = [y for (channel, name), y in track_y.items() if name == net]
+        rect(cell, "met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        for y in ys:
+            via_stack(cell, x, y, "met2", "met3")
+        if net in INVERTERS:
+            label(cell, "met3", net, x, max(ys))
+    rail_ys = [band_y[index] + side * RAIL_Y for index, band in enumerate(bands)
+               if band["kind"] == "array" for side in (1, -1)]
+    for net, x in rail_x.items():
+        rect(cell, "met3", x - 0.2, min(rail_ys) - 0.2, x + 0.2, max(rail_ys) + 0.2)
+        label(cell, "met3", net, x, max(rail_ys))
+    label(cell, "met3", "NB", copy_x, y0 + copy_y - 0.62)
+    print(f"dac: {left_count} spines on the left, {right_count} bit spines and two trim spines on the right",
+          flush=True)
+    return cell
+
+
+def draw_dac_logic(cell, units, y0, inverter_x, bias_x0, mirror_x, copy_x, copy_y, mirror_y):
+    """Draw the inverters and the bias copy above the array, with their taps and wells."""
+    last = mirror_x[-1] + 4.47
+    tap_strip(cell, 0, y0 - 0.205, last, y0 + 0.205, "p")
+    well_top = y0 + 3.6
+    rect(cell, "nwell", inverter_x[0] - 2.2, y0 + 1.6, bias_x0 + 1.2, well_top)
+    rect(cell, "nwell", bias_x0, y0 + mirror_y - 1.32, last + 0.2, y0 + mirror_y + 2.2)
+    tap_strip(cell, inverter_x[0] - 1.8, y0 + 3.0, bias_x0 + 0.61, y0 + 3.41, "n")
+    tap_strip(cell, bias_x0 + 0.2, y0 + 3.41, bias_x0 + 0.61, y0 + mirror_y + 1.6, "n")
+    tap_strip(cell, bias_x0 + 0.2, y0 + mirror_y + 1.6, last, y0 + mirror_y + 2.01, "n")
+    label(cell, "met1", "VDD", bias_x0 + 0.4, y0 + 3.2)
+
+    # inverters: nmos below, pmos flipped above, gates and drains joined
+    # The units' own implants leave gaps under the 0.38 um spacing, so one box covers each row.
+    rect(cell, "nsdm", inverter_x[0] - 0.815, y0 + 0.51, inverter_x[-1] + 0.815, y0 + 1.18)
+    rect(cell, "psdm", inverter_x[0] - 0.815, y0 + 2.145, inverter_x[-1] + 0.815, y0 + 2.815)
+    for x in inverter_x:
+        place(cell, units["invn"], x, y0 + 1.0)
+        cell.insert(db.DCellInstArray(units["invp"].cell_index(),
+                                      db.DTrans(0, True, snap(x), snap(y0 + 2.3))))
+        rect(cell, "met1", x - 0.38, y0 + 1.215, x + 0.38, y0 + 2.065)
+        rect(cell, "met1", x + 0.53, y0 + 0.64, x + 0.76, y0 + 2.33)
+        # The two gate contacts' npc come closer than 0.27 um, so one box covers both.
+        rect(cell, "npc", x - 0.355, y0 + 1.145, x + 0.355, y0 + 2.135)
+        rect(cell, "met1", x - 0.66, y0, x - 0.43, y0 + 0.7)
+        rect(cell, "met1", x - 0.66, y0 + 2.3, x - 0.43, y0 + 3.2)
+    print(f"dac: {len(inverter_x)} inverters placed", flush=True)
+
+    # mirror: pmos flipped so their gates meet on one bar below, diodes into it
+    rect(cell, "psdm", mirror_x[0] - 4.415, y0 + mirror_y - 0.945, mirror_x[-1] + 4.415, y0 + mirror_y + 1.305)
+    bar_y = y0 + mirror_y - 1.14
+    rect(cell, "met1", mirror_x[0] - 3.98, bar_y - 0.115, mirror_x[-1] + 4.26, bar_y + 0.115)
+    for x, name in zip(mirror_x, MIRROR_ORDER):
+        cell.insert(db.DCellInstArray(units["mirror"].cell_index(),
+                                      db.DTrans(0, True, snap(x), snap(y0 + mirror_y))))
+        rect(cell, "met1", x - 4.26, y0 + mirror_y + 1.0, x - 4.03, y0 + mirror_y + 1.8)
+        if name == "PD":
+            rect(cell, "met1", x + 4.03, bar_y, x + 4.26, y0 + mirror_y - 0.7)
+
+    # copy of NB, flipped, its drain up to the bar and its source out to the tap
+    cell.insert(db.DCellInstArray(units["copy"].cell_index(),
+                                  db.DTrans(0, True, snap(copy_x), snap(y0 + copy_y))))
+    rect(cell, "met1", copy_x + 2.03, y0 + copy_y, copy_x + 2.26, bar_y)
+    rect(cell, "met1", copy_x - 2.7, y0 + copy_y - 0.15, copy_x - 2.03, y0 + copy_y + 0.15)
+    rect(cell, "met1", copy_x - 2.7, y0, copy_x - 2.4, y0 + copy_y + 0.15)
+    print("dac: bias copy and 5 to 1 mirror placed", flush=True)
+
+
+DRAWINGS = {"ptat_core": draw_ptat_core, "ota": draw_ota, "dac": draw_dac}
 
 
 def main():

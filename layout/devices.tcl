@@ -33,4 +33,14 @@ unit ota_sink_unit nfet_01v8 w 2 l 16 nf 1 guard 0
 unit ota_ncas_unit nfet_01v8 w 1 l 1 nf 1 guard 0
 unit ota_casd_unit nfet_01v8 w 0.42 l 3 nf 1 guard 0
 unit ota_shift_unit nfet_01v8_lvt w 2 l 2 nf 1 guard 0
+
+# dac
+# One gate contact each, on top before the units are turned, so that the
+# switch pair stacks with its gate contacts on opposite sides.
+unit dac_unit nfet_01v8 w 1 l 8 nf 1 guard 0 topc 1 botc 0
+unit dac_switch_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+unit dac_invn_unit nfet_01v8 w 0.42 l 0.8 nf 1 guard 0 topc 1 botc 0
+unit dac_invp_unit pfet_01v8 w 0.42 l 0.8 nf 1 guard 0 topc 1 botc 0
+unit dac_mirror_unit pfet_01v8 w 2 l 8 nf 1 guard 0 topc 1 botc 0
+unit dac_copy_unit nfet_01v8 w 1 l 4 nf 1 guard 0 topc 1 botc 0
 quit -noprompt

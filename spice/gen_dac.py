@@ -19,6 +19,10 @@ MIRROR_UNITS = 5
 DIODE_UNITS = 30
 BITS = 6
 
+# Dummy units: a row above and below the 10 x 10 array (12 each, corners
+# included), one at each end of the ten rows, and the two array places left over
+DUMMY_UNITS = 2 * 12 + 2 * 10 + 2
+
 
 def fmt(value):
     return f"{value:.4g}"
@@ -124,6 +128,10 @@ def build():
     net.half_unit("H", "half_cell", "as the fixed half, so the two cancel in run")
     net.steer("H", "half_cell", complement, "HALF",
               "into TRIMN for the trial, so it sits half an LSB below the code")
+
+    net.label("dummy units around the array, every terminal on VSS")
+    for _ in range(DUMMY_UNITS):
+        net.add("DM", "VSS", "VSS", "VSS", "VSS", NFET, UNIT_W, UNIT_L)
 
     return net.lines
 
