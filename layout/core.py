@@ -686,15 +686,14 @@ def check_dac_array():
 
 
 def draw_dac_unit(cell, unit_cell, x0, y0, kind):
-    """Draw one array place: tap column, unit and its switch pair."""
-    tap_strip_x = x0
+    """Draw the unit of one array place, its source tied down unless it tops a stack."""
     place(cell, unit_cell, x0 + UNIT_X, y0 + UNIT_Y)
     source_x, drain_x = x0 + UNIT_X - 4.145, x0 + UNIT_X + 4.145
     gate_y = y0 + UNIT_Y + 0.62
 
-    # tie the source to the tap column, except in a stack's upper unit
+    # tie the source to the tap column; dummies and diodes join their gates
     if kind not in "HQ":
-        rect(cell, "met1", tap_strip_x + 0.41, y0 - 0.3, source_x + 0.115, y0 + 0.3)
+        rect(cell, "met1", x0 + 0.41, y0 - 0.3, source_x + 0.115, y0 + 0.3)
     if kind == "X":
         rect(cell, "met1", source_x - 0.115, y0 + 0.3, source_x + 0.25, gate_y + 0.115)
     if kind in "XR":
@@ -724,8 +723,7 @@ def draw_dac_switches(cell, switch_cell, x0, y0, plus, minus):
 
 
 def draw_dac(layout):
-    units = {name: unit(layout, f"dac_{name}_unit")
-             for name in ("", "switch", "invn", "invp", "mirror", "copy") if name}
+    units = {name: unit(layout, f"dac_{name}_unit") for name in ("switch", "invn", "invp", "mirror", "copy")}
     units["unit"] = unit(layout, "dac_unit")
     cell = layout.create_cell("dac")
     check_dac_array()
@@ -741,7 +739,6 @@ def draw_dac(layout):
     bands.append({"kind": "dummy", "below": BAND_HALF, "above": BAND_HALF + 0.9, "pins": []})
     bands.append({"kind": "logic", "below": 0.3, "above": 5.9, "pins": []})
     logic_band = len(bands) - 1
-    centre_channel = rows // 2
 
     # collect the pins; each goes to the channel above or below its band
     for index, band in enumerate(bands):
