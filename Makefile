@@ -53,7 +53,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off the whole sensor and each drawn cell
-CONFIGS := $(CONFIG) signoff/ptat_core.toml signoff/ota.toml signoff/ptat_res.toml \
+CONFIGS := $(CONFIG) signoff/ptat_core.toml signoff/ptat_res.toml signoff/ota.toml signoff/dac.toml \
 	signoff/comparator.toml signoff/startup.toml signoff/bias.toml signoff/calsw.toml
 
 signoff: all
