@@ -375,6 +375,7 @@ silicon, so the release sat at 95 % of the cold run current, where the sense
 and sink mismatch could leave the kick on in run. The sink XMSK was lengthened
 from l 8 to l 10 (about 40 nA), which moves the release to 275.1, 327.9 and
 234.1 nA, and the row's limit is 345 nA, 80 % of 430 nA.
+
 Trim DAC's first draw
 ---------------------
 
