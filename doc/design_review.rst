@@ -199,9 +199,13 @@ test or run that covers it. Runs named here are benches of
      - Each 36.65 kohm unit is two parallel strips of w 5.73 and l 207.91
        (2,383 um2), written as repeated instances, R1 three units and R2
        eight. The model's resistor unit run uses the same two strips.
-     - ``temperature`` at every corner (row temp_error) and ``model`` (the
-       R2/R1 term, 0.21 C at 85 C). The drawn ``ptat_res`` is not drawn yet;
-       its LVS against this schematic will then be the test of the width.
+     - The LVS of the drawn ``ptat_res`` against this schematic in
+       ``signoff/ptat_res.toml``: Magic extracts each strip as
+       res_xhigh_po_5p73, the kit's 5.73 um device, with the schematic's
+       length, so a strip of another width fails the match. The same
+       configuration's row r_ratio holds R2/R1 of the drawn array within 0.5 %
+       of 8/3 at every corner (bench ``res_ratio``). Also ``temperature`` at
+       every corner (row temp_error) and ``model`` (the R2/R1 term).
    * - SR3
      - With EN low, the start-up's current-sense node ALIVE sat between two
        off devices and settled by leakage at 0.97 V at tt, where its kick
