@@ -202,7 +202,8 @@ test or run that covers it. Runs named here are benches of
      - The LVS of the drawn ``ptat_res`` against this schematic in
        ``signoff/ptat_res.toml``: Magic extracts each strip as
        res_xhigh_po_5p73, the kit's 5.73 um device, with the schematic's
-       length, so a strip of another width fails the match. The same
+       length, so a strip of another width fails the match (drawn once with
+       2.85 um strips, outside CI, the match failed on width). The same
        configuration's row r_ratio holds R2/R1 of the drawn array within 0.5 %
        of 8/3 at every corner (bench ``res_ratio``). Also ``temperature`` at
        every corner (row temp_error) and ``model`` (the R2/R1 term).
