@@ -21,26 +21,11 @@ CQ Q 0 10f
 .control
 set num_threads=1
 tran 1n 60u 0 5n
-let half = v(vdd)[0]/2
 
-* Q must be low below REF and high above it before each step
-meas tran q_below_v find v(q) at=9.9u
-meas tran q_above_v find v(q) at=39.9u
-echo "q_below_v = $&q_below_v"
-echo "q_above_v = $&q_above_v"
-
-* delay from each edge to Q at half the supply
-meas tran rise_delay trig at=10u targ v(q) val=$&half rise=1 td=10u
-meas tran fall_delay trig at=40u targ v(q) val=$&half fall=1 td=40u
-let rise_delay_us = 1e6*rise_delay
-let fall_delay_us = 1e6*fall_delay
-let delay_us = rise_delay_us
-if fall_delay_us > rise_delay_us
-  let delay_us = fall_delay_us
-end
-echo "rise_delay_us = $&rise_delay_us"
-echo "fall_delay_us = $&fall_delay_us"
-echo "delay_us = $&delay_us"
+* write the edges for bench/cell_figures.py, which takes each delay from IN crossing REF
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_delay.txt v(in) v(ref) v(q)
 
 * IN's capacitance from the charge of the first step, which has settled by 30 us
 meas tran in_charge integ i(vin) from=9.99u to=29.99u

@@ -68,25 +68,15 @@ alter vhalf dc = $&high
 op
 let const.half_output = i(vtrimn) - i(vtrimp)
 
-* step error against the end-point LSB
-let lsb = (output[63] - output[0]) / 63
-let dnl_lsb = 0
-let index = 1
-while index < 64
-  let error = abs(output[index] - output[index - 1] - lsb) / lsb
-  if error > dnl_lsb
-    let dnl_lsb = error
-  end
-  let index = index + 1
-end
-
-* half cell's step below the code, and the imbalance at zero trim
-let lsb_na = 1e9 * lsb
-let half_lsb = (output[32] - half_output) / lsb
-let zero_lsb = output[32] / lsb
-echo "lsb_na = $&lsb_na"
-echo "dnl_lsb = $&dnl_lsb"
-echo "half_lsb = $&half_lsb"
-echo "zero_lsb = $&zero_lsb"
+* write the outputs by code and the half cell's output for bench/cell_figures.py
+set wr_singlescale
+set wr_vecnames
+setplot const
+let code = vector(64)
+setscale code
+wrdata dac_steps.txt output
+let trial = vector(1)
+setscale trial
+wrdata dac_half.txt half_output
 .endc
 .end

@@ -29,29 +29,10 @@ XDUT VDD 0 PG VA VB NB HOLD EN startup
 .control
 set num_threads=1
 dc vpg 0 1.2 1m
-let run_drop = v(run)[0]
-let kick = i(vpg)
-let core = i(vunit)
-let pg_drop = v(vdd)-v(pg)
 
-* release where the kick has fallen to half its largest value
-meas dc kick_max max kick
-let kick_half = kick_max/2
-meas dc release find core when kick=$&kick_half fall=1
-meas dc release_drop find pg_drop when kick=$&kick_half fall=1
-let release_na = 1e9*release
-let kick_ua = 1e6*kick_max
-let release_pg_drop_mv = 1000*release_drop
-echo "kick_ua = $&kick_ua"
-echo "release_na = $&release_na"
-echo "release_pg_drop_mv = $&release_pg_drop_mv"
-
-* kick and core current left at PG's run level
-meas dc kick_run find kick at=$&run_drop
-meas dc core_run find core at=$&run_drop
-let kick_run_na = 1e9*kick_run
-let core_run_na = 1e9*core_run
-echo "kick_run_na = $&kick_run_na"
-echo "core_run_na = $&core_run_na"
+* write the sweep for bench/cell_figures.py, which finds where the kick falls to half its peak
+set wr_singlescale
+set wr_vecnames
+wrdata startup_release.txt i(vunit) i(vpg) v(run)
 .endc
 .end
