@@ -26,3 +26,11 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_columns(tmp_path / "absent.txt")
+
+
+def test_scale_named_by_the_deck(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text(" code output\n 0 0\n 1 1.5e-9\n")
+    assert read_columns(path, scales=("code",))["output"] == [0.0, 1.5e-9]
+    with pytest.raises(ValueError):
+        read_columns(path)
