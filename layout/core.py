@@ -688,41 +688,51 @@ def draw_ptat_res(layout):
 # and lower units, Q and q the same for the fixed half. Every group is point
 # symmetric about the centre, except D0 and F, which mirror each other.
 DAC_ARRAY = [
-    "XR5R4R4R5R",
-    "54R5335R45",
-    "R54R55R45R",
-    "5R354453R5",
-    "R521qh025R",
-    "R52FHQ125R",
-    "5R354453R5",
-    "R54R55R45R",
-    "54R5335R45",
-    "R5R4R4R5RX",
+    "XR5R4R4R5R54R5335R45",
+    "R54R55R45R5R354453R5",
+    "R521qh025RR52FHQ125R",
+    "5R354453R5R54R55R45R",
+    "54R5335R45R5R4R4R5RX",
 ]
 DAC_MIRROR = {"0": "F", "F": "0"}
-CELL_PITCH = 11.2
-UNIT_X = 4.98
-UNIT_Y = 0.155
-SWITCH_X = UNIT_X + 5.2
-SWITCH_SHIFT = 0.31
-SWITCH_DY = 0.7
-RAIL_Y = 1.35
-BAND_HALF = 1.6
-DAC_TRACK_PITCH = 0.5
+
+# The units stand upright, a place to a column, and rows alternate drain up and drain
+# down. Each unit's plus switch sits at its drain end and its minus switch at its source
+# end, so that TRIMP runs only in the gaps where two rows' drains face each other and
+# TRIMN only in the gaps between their sources, beside the tap strips. A met3 line over
+# the unit joins its drain to the minus switch. Places are given with the drain up and
+# mirrored for a row with the drain down.
+PLACE_PITCH = 2.85
+BAND_PITCH = 14.2
+GATE_STRIP_X = -0.62
+DRAIN_PIN = (0.5, 4.145)
+STACK_PIN = (-0.2, -4.145)
+PLUS_SWITCH = (-0.62, 5.15)
+PLUS_GATE_PIN = (-0.95, 5.15)
+PLUS_DRAIN = (-0.44, 5.545)
+MINUS_SWITCH = (0.87, -6.2)
+MINUS_GATE_PIN = (1.2, -6.2)
+MINUS_SOURCE = (0.5, -5.805)
+MINUS_DRAIN = (0.715, -6.595)
+BUS_WIDTH = 0.3
+TAP_EDGE = 4.795
+
+# Channel tracks over a row's units, then below their sources, drain up
+BODY_TRACKS = [3.5 - 0.5 * index for index in range(15)]
+SOURCE_TRACKS = [-4.75, -5.25]
+LOGIC_TRACK_PITCH = 0.5
 CHANNEL_MARGIN = 0.55
 SPINE_PITCH = 0.8
+TRIM_CLEARANCE = 2.5
 INVERTER_PITCH = 2.0
 INVERTERS = ["D5", "D4", "D3", "D2", "D1", "D0", "HALF"]
 DAC_MIRROR_STEP = 9.25
 DAC_MIRROR_ORDER = ["PD", "PD", "PO", "PD", "PD", "PD"]
-RIGHT_NETS = {"bit0", "bit1", "bit2", "bit3", "bit4", "bit5"}
 
-# Pin places in a cell, from the tap column's left edge and the band's centre
-GATE_PIN = (UNIT_X - 2.0, UNIT_Y + 0.62)
-DRAIN_PIN = (UNIT_X + 4.145, 0.0)
-SOURCE_PIN = (UNIT_X - 4.145, 0.0)
-PLUS_GATE_PIN = (SWITCH_X - 0.33, SWITCH_DY)
-MINUS_GATE_PIN = (SWITCH_X + SWITCH_SHIFT + 0.33, -SWITCH_DY)
+# Instance turns for the unit and the two switches, drain up and drain down
+UNIT_TURN = {1: (1, False), -1: (3, True)}
+PLUS_TURN = {1: (1, False), -1: (3, True)}
+MINUS_TURN = {1: (3, False), -1: (1, True)}
 
 
 def complement(signal):
@@ -730,31 +740,25 @@ def complement(signal):
 
 
 def dac_cell_plan(kind):
-    """Return the switch gates (plus, minus) and the pins of one array place.
-
-    Each pin is (net, place, toward the centre), the last for the stacks'
-    inner nodes, which meet in the channel between the two middle rows.
-    """
+    """Return the switch gates (plus, minus) and the pins (net, place) of one array place."""
     if kind.isdigit():
         signal = f"D{kind}"
         return (signal, complement(signal)), [
-            ("gate", GATE_PIN, False), (f"bit{kind}", DRAIN_PIN, False),
-            (signal, PLUS_GATE_PIN, False), (complement(signal), MINUS_GATE_PIN, False)]
+            ("gate", None), (signal, PLUS_GATE_PIN), (complement(signal), MINUS_GATE_PIN)]
     if kind == "R":
-        return (None, None), [("gate", GATE_PIN, False)]
+        return (None, None), [("gate", None)]
     if kind == "F":
-        return (None, "VDD"), [("gate", GATE_PIN, False), ("VDD", MINUS_GATE_PIN, False)]
+        return (None, "VDD"), [("gate", None), ("VDD", MINUS_GATE_PIN)]
     if kind == "Q":
-        return (None, "VDD"), [("gate", GATE_PIN, False), ("VDD", MINUS_GATE_PIN, False),
-                               ("fixed_half_stack", SOURCE_PIN, True)]
+        return (None, "VDD"), [("gate", None), ("VDD", MINUS_GATE_PIN),
+                               ("fixed_half_stack", STACK_PIN)]
     if kind == "H":
-        return ("half_b", "HALF"), [("gate", GATE_PIN, False), ("half_b", PLUS_GATE_PIN, False),
-                                    ("HALF", MINUS_GATE_PIN, False),
-                                    ("half_cell_stack", SOURCE_PIN, True)]
+        return ("half_b", "HALF"), [("gate", None), ("half_b", PLUS_GATE_PIN),
+                                    ("HALF", MINUS_GATE_PIN), ("half_cell_stack", STACK_PIN)]
     if kind == "h":
-        return (None, None), [("gate", GATE_PIN, False), ("half_cell_stack", DRAIN_PIN, True)]
+        return (None, None), [("gate", None), ("half_cell_stack", DRAIN_PIN)]
     if kind == "q":
-        return (None, None), [("gate", GATE_PIN, False), ("fixed_half_stack", DRAIN_PIN, True)]
+        return (None, None), [("gate", None), ("fixed_half_stack", DRAIN_PIN)]
     return (None, None), []
 
 
@@ -778,41 +782,73 @@ def check_dac_array():
               flush=True)
 
 
-def draw_dac_unit(cell, unit_cell, x0, y0, kind):
-    """Draw the unit of one array place, its source tied down unless it tops a stack."""
-    place(cell, unit_cell, x0 + UNIT_X, y0 + UNIT_Y)
-    source_x, drain_x = x0 + UNIT_X - 4.145, x0 + UNIT_X + 4.145
-    gate_y = y0 + UNIT_Y + 0.62
+def oriented(cell, layer, x, y, side, x1, y1, x2, y2):
+    """Draw a box given for a drain-up place, mirrored when side is -1."""
+    rect(cell, layer, x + x1, y + side * y1, x + x2, y + side * y2)
 
-    # tie the source to the tap column; dummies and diodes join their gates
+
+def draw_dac_place(cell, units, x, y, side, kind):
+    """Draw the unit of one place and its switches, with their links to the trim buses."""
+    turn, mirror = UNIT_TURN[side]
+    cell.insert(db.DCellInstArray(units["unit"].cell_index(),
+                                  db.DTrans(turn, mirror, snap(x), snap(y))))
+
+    # tie the source down to its tap unless it tops a stack
     if kind not in "HQ":
-        rect(cell, "met1", x0 + 0.41, y0 - 0.3, source_x + 0.115, y0 + 0.3)
+        oriented(cell, "met1", x, y, side, -0.345, -4.03, 0.655, -4.7)
     if kind == "X":
-        rect(cell, "met1", source_x - 0.115, y0 + 0.3, source_x + 0.25, gate_y + 0.115)
+        oriented(cell, "met1", x, y, side, -0.735, -4.26, -0.2, -3.9)
     if kind in "XR":
-        rect(cell, "met1", drain_x - 0.25, y0 + 0.3, drain_x + 0.115, gate_y + 0.115)
+        oriented(cell, "met1", x, y, side, -0.735, 3.9, -0.2, 4.26)
+    plus, minus = dac_cell_plan(kind)[0]
+
+    # plus switch on the drain, its drain up to TRIMP in the middle of the gap
+    if plus:
+        oriented(cell, "met1", x, y, side, -0.345, 4.03, 0.655, PLUS_SWITCH[1] - 0.28)
+        oriented(cell, "met1", x, y, side, -0.675, PLUS_SWITCH[1] - 0.51, 0.655, PLUS_SWITCH[1] - 0.28)
+        # The switch's own nsdm stands 0.07 um from the unit's, under the 0.38 um spacing, so one box covers both.
+        oriented(cell, "nsdm", x, y, side, -0.8, 4.3, 0.78, PLUS_SWITCH[1] + 0.665)
+        turn, mirror = PLUS_TURN[side]
+        cell.insert(db.DCellInstArray(units["switch"].cell_index(),
+                                      db.DTrans(turn, mirror, snap(x + PLUS_SWITCH[0]),
+                                                snap(y + side * PLUS_SWITCH[1]))))
+        oriented(cell, "met1", x, y, side, PLUS_DRAIN[0] - 0.115, PLUS_DRAIN[1], PLUS_DRAIN[0] + 0.115,
+                 BAND_PITCH / 2)
+        via_stack(cell, x + PLUS_DRAIN[0], y + side * BAND_PITCH / 2, "met1", "met3")
+
+    # minus switch below the source tap, its source on the drain's line, its drain down to TRIMN
+    if minus:
+        turn, mirror = MINUS_TURN[side]
+        cell.insert(db.DCellInstArray(units["switch"].cell_index(),
+                                      db.DTrans(turn, mirror, snap(x + MINUS_SWITCH[0]),
+                                                snap(y + side * MINUS_SWITCH[1]))))
+        for pin_y in (DRAIN_PIN[1], MINUS_SOURCE[1]):
+            via_stack(cell, x + DRAIN_PIN[0], y + side * pin_y, "met1", "met3", along="y")
+        stub(cell, x + DRAIN_PIN[0], y + side * DRAIN_PIN[1], y + side * MINUS_SOURCE[1], width=0.3)
+        oriented(cell, "met1", x, y, side, MINUS_DRAIN[0] - 0.115, MINUS_DRAIN[1], MINUS_DRAIN[0] + 0.115,
+                 -BAND_PITCH / 2)
+        via_stack(cell, x + MINUS_DRAIN[0], y - side * BAND_PITCH / 2, "met1", "met3")
 
 
-def draw_dac_switches(cell, switch_cell, x0, y0, plus, minus):
-    """Draw the stacked switch pair beside a unit, sources joined on the unit's drain."""
-    plus_x = x0 + SWITCH_X
-    minus_x = plus_x + SWITCH_SHIFT
-    middle = plus_x + 0.155
-    drain_x = x0 + UNIT_X + 4.145
-    top = SWITCH_DY - 0.28 if plus else 0.13
-    bottom = -SWITCH_DY + 0.28 if minus else -0.13
-    rect(cell, "met1", drain_x, y0 - 0.13, middle, y0 + 0.13)
-    rect(cell, "met1", middle - 0.21, y0 + bottom, middle + 0.21, y0 + top)
-    # The pair's own nsdm leaves a gap under the 0.38 um spacing, so one box covers both.
-    rect(cell, "nsdm", plus_x - 0.18, y0 - SWITCH_DY - 0.665, plus_x + 0.49, y0 + SWITCH_DY + 0.665)
-    for gate, x, turn, side in ((plus, plus_x, 1, 1), (minus, minus_x, 3, -1)):
-        if gate is None:
-            continue
-        cell.insert(db.DCellInstArray(switch_cell.cell_index(),
-                                      db.DTrans(turn, False, snap(x), snap(y0 + side * SWITCH_DY))))
-        rect(cell, "met1", middle - 0.21, y0 + side * (SWITCH_DY + 0.28),
-             middle + 0.21, y0 + side * (RAIL_Y + 0.17))
-        square(cell, "via1", middle, y0 + side * RAIL_Y, 0.15)
+def draw_dac_buses(cell, lower, upper, columns, spine_x):
+    """Run the gap's trim bus from its switches' links to its spine and return the net and height."""
+    net = "TRIMP" if lower["side"] == 1 else "TRIMN"
+    bus_y = lower["y"] + BAND_PITCH / 2
+    reach = []
+    for band in (lower, upper):
+        line = band.get("line", "X" * (columns - 2))
+        for column, kind in enumerate("X" + line + "X"):
+            plus, minus = dac_cell_plan(kind)[0]
+            if net == "TRIMP" and plus and band["side"] * (bus_y - band["y"]) > 0:
+                reach.append(column * PLACE_PITCH + PLUS_DRAIN[0])
+            if net == "TRIMN" and minus and band["side"] * (bus_y - band["y"]) < 0:
+                reach.append(column * PLACE_PITCH + MINUS_DRAIN[0])
+    if not reach:
+        return None, bus_y
+    half = BUS_WIDTH / 2
+    left, right = (min(reach) - 0.2, spine_x[net] + half) if net == "TRIMP" else (spine_x[net] - half, max(reach) + 0.2)
+    rect(cell, "met3", left, bus_y - half, right, bus_y + half)
+    return net, bus_y
 
 
 def draw_dac(layout):
@@ -820,158 +856,164 @@ def draw_dac(layout):
     units["unit"] = unit(layout, "dac_unit")
     cell = layout.create_cell("dac")
     check_dac_array()
-    rows, columns = len(DAC_ARRAY), len(DAC_ARRAY[0])
-    right_edge = (columns + 2) * CELL_PITCH + 0.41
+    rows, columns = len(DAC_ARRAY), len(DAC_ARRAY[0]) + 2
+    last_x = (columns - 1) * PLACE_PITCH
+    left_tap, right_tap = -1.8, last_x + 1.39
+    spine_x = {"TRIMN": left_tap - 0.8, "TRIMP": right_tap + 1.21}
 
-    # bands from the bottom: dummy row, the array's rows, dummy row, logic and bias
-    bands = [{"kind": "dummy", "below": BAND_HALF + 0.9, "above": BAND_HALF, "pins": []}]
+    # rows from the bottom: dummy row, the array's rows, dummy row; drains of rows 0 and 1 face each other
+    bands = [{"kind": "dummy", "side": -1, "pins": []}]
     for row in range(rows):
-        line = DAC_ARRAY[rows - 1 - row]
-        bands.append({"kind": "array", "line": line, "row": row, "below": BAND_HALF,
-                      "above": BAND_HALF, "pins": []})
-    bands.append({"kind": "dummy", "below": BAND_HALF, "above": BAND_HALF + 0.9, "pins": []})
-    bands.append({"kind": "logic", "below": 0.3, "above": 5.9, "pins": []})
-    logic_band = len(bands) - 1
-
-    # collect the pins; each goes to the channel above or below its band
+        bands.append({"kind": "array", "line": DAC_ARRAY[rows - 1 - row], "side": 1 if row % 2 == 0 else -1,
+                      "pins": []})
+    bands.append({"kind": "dummy", "side": -1, "pins": []})
     for index, band in enumerate(bands):
-        if band["kind"] != "array":
-            continue
-        upward = band["row"] >= rows // 2
-        for column, kind in enumerate(band["line"]):
-            x0 = (column + 1) * CELL_PITCH
-            for net, (dx, dy), inward in dac_cell_plan(kind)[1]:
-                up = upward != inward
-                band["pins"].append((net, x0 + dx, dy, index if up else index - 1))
+        band["y"] = index * BAND_PITCH
 
-    # logic band: inverters, then the bias copy and its mirror
+    # collect each row's pins onto its own tracks
+    for band in bands:
+        for column, kind in enumerate(band.get("line", "")):
+            x = (column + 1) * PLACE_PITCH
+            for net, pin in dac_cell_plan(kind)[1]:
+                if pin is None:
+                    band["pins"].append((net, x + GATE_STRIP_X, None))
+                else:
+                    band["pins"].append((net, x + pin[0], band["y"] + band["side"] * pin[1]))
+
+    # logic band above the top tap strip: inverters, then the bias copy and its mirror
     inverter_x = [2.0 + INVERTER_PITCH * k for k in range(len(INVERTERS))]
     bias_x0 = inverter_x[-1] + 2.6
     mirror_x = [bias_x0 + 5.67 + DAC_MIRROR_STEP * k for k in range(len(DAC_MIRROR_ORDER))]
     copy_x = mirror_x[0] + 2.0
     copy_y, mirror_y = 1.2, 3.6
-    logic_pins = bands[logic_band]["pins"]
+    logic_pins = []
     for x, signal in zip(inverter_x, INVERTERS):
-        logic_pins.append((signal, x - 0.3, 1.65, logic_band - 1))
-        logic_pins.append((complement(signal), x + 0.545, 0.8, logic_band - 1))
-    logic_pins.append(("VDD", 0.6, 3.2, logic_band - 1))
-    logic_pins.append(("NB", copy_x, copy_y - 0.62, logic_band - 1))
+        logic_pins.append((signal, x - 0.3, 1.65))
+        logic_pins.append((complement(signal), x + 0.545, 0.8))
+    logic_pins.append(("VDD", 0.6, 3.2))
+    logic_pins.append(("NB", copy_x, copy_y - 0.62))
     output_x = mirror_x[DAC_MIRROR_ORDER.index("PO")] + 4.145
-    logic_pins.append(("gate", output_x, mirror_y, logic_band - 1))
+    logic_pins.append(("gate", output_x, mirror_y))
+    channels = [band["pins"] for band in bands] + [logic_pins]
+    logic_channel = len(channels) - 1
 
-    # give nets in more than one channel a spine, bits on the right, the rest on the left
+    # give nets in more than one channel a spine on the left, clear of TRIMN's
     channels_of = {}
-    for band in bands:
-        for net, _, _, channel in band["pins"]:
+    for channel, pins in enumerate(channels):
+        for net, _, _ in pins:
             channels_of.setdefault(net, set()).add(channel)
     spine_nets = {net: (min(found), max(found)) for net, found in channels_of.items() if len(found) > 1}
-    left_spans = {net: span for net, span in spine_nets.items() if net not in RIGHT_NETS}
-    right_spans = {net: span for net, span in spine_nets.items() if net in RIGHT_NETS}
-    left_index, left_count = assign_tracks(left_spans, 1.0, gap=0.5)
-    right_index, right_count = assign_tracks(right_spans, 1.0, gap=0.5)
-    spine_x = {net: -1.2 + (offset + 0.25) * SPINE_PITCH for net, offset in left_index.items()}
-    spine_x.update({net: right_edge + 2.8 - (offset + 0.25) * SPINE_PITCH
-                    for net, offset in right_index.items()})
-    rail_x = {"TRIMP": right_edge + 1.2, "TRIMN": right_edge + 2.0}
+    spine_index, spine_count = assign_tracks(spine_nets, 1.0, gap=0.5)
+    spine_x.update({net: spine_x["TRIMN"] - TRIM_CLEARANCE + (offset + 0.25) * SPINE_PITCH
+                    for net, offset in spine_index.items()})
 
-    # assign channel tracks from each net's pins to its spine
-    channel_count = len(bands) - 1
+    # assign each channel's tracks from its pins to the spines
     tracks = []
-    for channel in range(channel_count):
-        spans = {}
-        for band in bands:
-            for net, x, _, where in band["pins"]:
-                if where != channel:
-                    continue
-                left, right = spans.get(net, (x, x))
-                spans[net] = (min(left, x), max(right, x))
+    limit = len(BODY_TRACKS) + len(SOURCE_TRACKS)
+    for channel, pins in enumerate(channels):
+        spans, ends = {}, {}
+        for net, x, y in pins:
+            left, right = spans.get(net, (x, x))
+            spans[net] = (min(left, x), max(right, x))
+            if channel != logic_channel and y is not None:
+                ends.setdefault(net, set()).add((y - bands[channel]["y"]) * bands[channel]["side"] > 0)
         for net in spans:
             if net in spine_x:
                 left, right = spans[net]
                 spans[net] = (min(left, spine_x[net]), max(right, spine_x[net]))
-        offsets, count = assign_tracks(spans, 1.0, gap=0.8)
-        tracks.append(({net: round(-(offset + 0.25)) for net, offset in offsets.items()}, spans, count))
+        if channel == logic_channel:
+            offsets, count = assign_tracks(spans, 1.0, gap=0.8)
+            tracks.append(({net: round(-(offset + 0.25)) for net, offset in offsets.items()}, spans, count))
+            continue
+        # Nets from the drain end take the tracks nearest it and nets from the source end the
+        # tracks nearest theirs, so that the stubs beside each unit's met3 line stay short.
+        drain_end = sorted(net for net, found in ends.items() if found == {True})
+        source_end = sorted(net for net, found in ends.items() if found == {False})
+        both = sorted(net for net, found in ends.items() if len(found) == 2)
+        order = (["gate"] if "gate" in spans else []) + drain_end + both
+        if len(order) + len(source_end) > limit:
+            raise ValueError(f"dac: a row needs more than {limit} tracks")
+        indices = {net: index for index, net in enumerate(order)}
+        indices.update({net: limit - 1 - index for index, net in enumerate(reversed(source_end))})
+        tracks.append((indices, spans, len(indices)))
+    print(f"dac: {len(bands)} rows, tracks per row {' '.join(str(count) for _, _, count in tracks[:logic_channel])}",
+          flush=True)
 
-    # stack the bands and channels
-    band_y = []
-    cursor = 0.0
-    for index, band in enumerate(bands):
-        cursor += band["below"]
-        band_y.append(cursor)
-        cursor += band["above"]
-        if index < channel_count:
-            count = tracks[index][2]
-            cursor += 2 * CHANNEL_MARGIN + max(count - 1, 0) * DAC_TRACK_PITCH
+    # place the logic band above the top tap strip and its channel
+    top_tap = bands[-1]["y"] + TAP_EDGE
+    logic_count = tracks[logic_channel][2]
+    logic_base = top_tap + 0.205 + CHANNEL_MARGIN
+    y0 = logic_base + max(logic_count - 1, 0) * LOGIC_TRACK_PITCH + CHANNEL_MARGIN + 0.3
+
+    # draw the tracks
     track_y = {}
     for channel, (indices, spans, count) in enumerate(tracks):
-        base = band_y[channel] + bands[channel]["above"] + CHANNEL_MARGIN
         for net, index in indices.items():
-            track_y[channel, net] = base + index * DAC_TRACK_PITCH
+            if channel == logic_channel:
+                y = logic_base + index * LOGIC_TRACK_PITCH
+            else:
+                band = bands[channel]
+                y = band["y"] + band["side"] * (BODY_TRACKS + SOURCE_TRACKS)[index]
+            track_y[channel, net] = y
             left, right = spans[net]
-            rect(cell, "met2", left - 0.3, track_y[channel, net] - 0.15,
-                 right + 0.3, track_y[channel, net] + 0.15)
-    print(f"dac: {len(bands)} bands, tracks per channel "
-          f"{' '.join(str(count) for _, _, count in tracks)}", flush=True)
+            rect(cell, "met2", left - 0.3, y - 0.15, right + 0.3, y + 0.15)
 
-    # draw the array places, dummies at both ends of every row
-    for index, band in enumerate(bands[:logic_band]):
-        y0 = band_y[index]
-        line = band["line"] if band["kind"] == "array" else "X" * columns
+    # draw the places, dummies at both ends of every row
+    for band in bands:
+        line = band.get("line", "X" * (columns - 2))
         for column, kind in enumerate("X" + line + "X"):
-            x0 = column * CELL_PITCH
-            draw_dac_unit(cell, units["unit"], x0, y0, kind)
-            plus, minus = dac_cell_plan(kind)[0]
-            if plus or minus:
-                draw_dac_switches(cell, units["switch"], x0, y0, plus, minus)
-        if band["kind"] == "array":
-            first = CELL_PITCH + SWITCH_X
-            for net, side in (("TRIMP", 1), ("TRIMN", -1)):
-                y = y0 + side * RAIL_Y
-                rect(cell, "met2", first - 0.3, y - 0.15, rail_x[net] + 0.2, y + 0.15)
-                via_stack(cell, rail_x[net], y, "met2", "met3")
-    print(f"dac: {rows} x {columns} array placed with its dummy ring", flush=True)
+            draw_dac_place(cell, units, column * PLACE_PITCH, band["y"], band["side"], kind)
+    print(f"dac: {rows} x {columns - 2} array placed with its dummy ring", flush=True)
 
-    # run the substrate tap columns and the ring's top and bottom
-    bottom = band_y[0] - BAND_HALF - 0.6
-    top_ring = band_y[logic_band - 1] + BAND_HALF + 0.6
-    for column in range(columns + 3):
-        x = column * CELL_PITCH
-        tap_strip(cell, x, bottom, x + 0.41, top_ring + 0.41, "p")
-    for y in (bottom, top_ring):
-        for column in range(columns + 2):
-            x = column * CELL_PITCH
-            tap_strip(cell, x + 0.41, y, x + CELL_PITCH, y + 0.41, "p")
-    label(cell, "met1", "VSS", 0.2, band_y[1])
+    # run the trim buses through the gaps and join them on their spines
+    bus_y = {"TRIMP": [], "TRIMN": []}
+    for lower, upper in zip(bands, bands[1:]):
+        net, y = draw_dac_buses(cell, lower, upper, columns, spine_x)
+        if net:
+            bus_y[net].append(y)
+    for net in ("TRIMP", "TRIMN"):
+        x, half = spine_x[net], BUS_WIDTH / 2
+        rect(cell, "met3", x - half, min(bus_y[net]) - half, x + half, max(bus_y[net]) + half)
+        label(cell, "met3", net, x, max(bus_y[net]))
+    print(f"dac: TRIMP in {len(bus_y['TRIMP'])} drain gaps, TRIMN in {len(bus_y['TRIMN'])} source gaps", flush=True)
 
-    # draw the logic band
-    y0 = band_y[logic_band]
+    # run a substrate tap strip at every row's sources and one below the array, and close the ring
+    tap_y = sorted([bands[0]["y"] - TAP_EDGE] + [band["y"] - band["side"] * TAP_EDGE for band in bands])
+    for y in tap_y:
+        tap_strip(cell, left_tap + 0.41, y - 0.205, right_tap, y + 0.205, "p")
+    for x in (left_tap, right_tap):
+        tap_strip(cell, x, tap_y[0] - 0.205, x + 0.41, tap_y[-1] + 0.205, "p")
+    label(cell, "met1", "VSS", left_tap + 0.2, bands[1]["y"])
+
+    # draw the logic band and join its tap to the ring
     draw_dac_logic(cell, units, y0, inverter_x, bias_x0, mirror_x, copy_x, copy_y, mirror_y)
-    rect(cell, "met1", 0, top_ring, 0.41, y0)
+    rect(cell, "met1", left_tap, tap_y[-1], left_tap + 0.41, y0 + 0.205)
+    rect(cell, "met1", left_tap, y0 - 0.205, 0.41, y0 + 0.205)
 
-    # bring every pin onto its channel track
-    for index, band in enumerate(bands):
-        for net, x, dy, channel in band["pins"]:
-            y = band_y[index] + dy
+    # bring every pin onto its channel track; gates land straight on their strips
+    for channel, pins in enumerate(channels):
+        for net, x, y in pins:
+            track = track_y[channel, net]
+            if y is None:
+                via_stack(cell, x, track, "met1", "met2", along="y")
+                continue
+            if channel == logic_channel:
+                y += y0
             via_stack(cell, x, y, "met1", "met3", along="y")
-            stub(cell, x, y, track_y[channel, net], width=0.4)
-            via_stack(cell, x, track_y[channel, net], "met2", "met3")
+            stub(cell, x, y, track, width=0.4)
+            via_stack(cell, x, track, "met2", "met3")
 
     # join each net's tracks on its spine
-    for net, x in spine_x.items():
+    for net in spine_nets:
+        x = spine_x[net]
         ys = [y for (channel, name), y in track_y.items() if name == net]
         rect(cell, "met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
         for y in ys:
             via_stack(cell, x, y, "met2", "met3")
         if net in INVERTERS:
             label(cell, "met3", net, x, max(ys))
-    rail_ys = [band_y[index] + side * RAIL_Y for index, band in enumerate(bands)
-               if band["kind"] == "array" for side in (1, -1)]
-    for net, x in rail_x.items():
-        rect(cell, "met3", x - 0.2, min(rail_ys) - 0.2, x + 0.2, max(rail_ys) + 0.2)
-        label(cell, "met3", net, x, max(rail_ys))
     label(cell, "met3", "NB", copy_x, y0 + copy_y - 0.62)
-    print(f"dac: {left_count} spines on the left, {right_count} bit spines and two trim spines on the right",
-          flush=True)
+    print(f"dac: {spine_count} spines on the left", flush=True)
     return cell
 
 

@@ -19,9 +19,9 @@ MIRROR_UNITS = 5
 DIODE_UNITS = 30
 BITS = 6
 
-# Dummy units: a row above and below the 10 x 10 array (12 each, corners
-# included), one at each end of the ten rows, and the two array places left over
-DUMMY_UNITS = 2 * 12 + 2 * 10 + 2
+# Dummy units: a row above and below the 5 x 20 array (22 each, corners
+# included), one at each end of the five rows, and the two array places left over
+DUMMY_UNITS = 2 * 22 + 2 * 5 + 2
 
 
 def fmt(value):
@@ -104,13 +104,15 @@ def build():
         signal = f"D{bit}"
         complement = net.inverter(
             str(bit), signal, "long to cut leakage when hot" if first else "")
-        for _ in range(2 ** bit):
-            net.unit(f"U{bit}", f"bit{bit}",
+        # Each unit steers its own node, so that no bit node runs across the
+        # array: the on switches put a node's wiring on TRIMP or TRIMN.
+        for index in range(2 ** bit):
+            net.unit(f"U{bit}", f"bit{bit}_{index}",
                      "weak inversion, 8 um2 for 3 percent matching"
                      if first else "")
-        for _ in range(2 ** bit):
-            net.steer(str(bit), f"bit{bit}", signal, complement,
-                      "a pair per unit keeps every bit node alike, "
+        for index in range(2 ** bit):
+            net.steer(str(bit), f"bit{bit}_{index}", signal, complement,
+                      "a pair per unit keeps every unit's node alike, "
                       "small gate for low injection" if first else "")
 
     # Offset the trim by one unit and a half, the trial by half a unit more.
