@@ -393,3 +393,26 @@ The nitride cuts (npc) of each inverter's two gate contacts stood 0.25 um
 apart, under the 0.27 um of rule npc.2, and one box now covers both. The
 inverter's drain link left a 0.04 um notch in first metal beside the output
 contact, and now starts below it. Both decks then reported no error.
+
+Trim DAC's bit nodes on the OTA loads
+-------------------------------------
+
+The first redraw of ``dac`` with the units upright ran TRIMP and TRIMN once per
+pair of rows in third metal, both switches at the unit's drain. It cut the
+wiring to 52 fF on TRIMP and 55 fF on TRIMN (``signoff extract signoff/dac.toml
+dac``), but 17 fF of it lay between the two nets, where each switch's link
+crossed the other bus, and the loop's phase margin at ss_cold and -40 C rose
+only from 56.6 to 58.2 degrees (``signoff sim signoff/tsense.toml loop --corner
+ss_cold -j 2``). Moving the minus switch to the unit's source end, so that
+TRIMN runs only between the sources, took both nets to 36 fF with nothing
+between them and left the margin at 58.1 degrees. An on switch ties its bit
+node to TRIMP or TRIMN, so the wiring of the joined bit nodes (160 fF on bit5
+and about 200 fF on bits 4 to 0, against 36 fF per trim net) loaded the OTA's
+nodes. The same bench with only the bit nodes' capacitors removed from the
+extracted netlist gave 59.3 degrees, as the schematic does. Each unit now
+steers its own node, which needs no wiring beyond the unit's own met3 line,
+and the margin is 58.7 degrees.
+
+The first DRC of that draw (``signoff run signoff/dac.toml``) gave 19 errors of
+rule nsdm.1, where the minus switches of two rows faced each other 0.37 um
+apart across TRIMN's gap. The row pitch went from 14.1 to 14.2 um.
