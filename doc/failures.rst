@@ -344,6 +344,7 @@ ratios at the tail's and the DAC copy's levels beside it (0.478 to 0.486 and
 whole-circuit row has always simulated. Bringing the tail to within 2 % of
 IBIAS/2 would need longer or cascoded copies in every block, and that was not
 tried.
+
 Comparator's slow node routed beside the rows
 ---------------------------------------------
 
@@ -416,3 +417,24 @@ and the margin is 58.7 degrees.
 The first DRC of that draw (``signoff run signoff/dac.toml``) gave 19 errors of
 rule nsdm.1, where the minus switches of two rows faced each other 0.37 um
 apart across TRIMN's gap. The row pitch went from 14.1 to 14.2 um.
+
+Switch lines kicking the DAC's gate line
+----------------------------------------
+
+The clean-clone CI run of commit 69adb80, the first with all eight leaves
+extracted, failed the calibration_code row at ff_hot: the DC search held code
+51 and the FSM's transient code 52. Its bit 2 trial was decided the wrong way,
+with OUT 520 mV below PG at the sampling edge where the DC search put it above.
+With the DAC on its schematic, and every other leaf extracted, the transient
+held 51 (``signoff sim`` of calib at ff_hot). The drawn DAC ran its unit gate
+line, ``gate``, on a spine among the switch lines' spines and on a track beside
+theirs in every row, which gave 24.4 fF to D5, 20.2 fF to D3 and 10.9 fF to D4
+(``signoff extract signoff/dac.toml dac``). ``gate`` is held only by the 30
+reference diodes at 20 nA, so each trial edge kicked it by millivolts and it
+recovered over microseconds, while OUT, open loop in the search, integrated
+the DAC's disturbed current. ``gate`` now has its own spine beyond TRIMP's, and
+a grounded track shields its track in every row, which leaves 15.1, 4.3 and
+7.3 fF. The transient then holds 51, with OUT 244 mV above PG at bit 2. Run
+once more with every switch line's capacitance to ``gate`` removed from the
+extracted netlist, that trial gave 236 mV, so what coupling is left moves OUT
+by 8 mV.

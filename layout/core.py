@@ -724,6 +724,8 @@ LOGIC_TRACK_PITCH = 0.5
 CHANNEL_MARGIN = 0.55
 SPINE_PITCH = 0.8
 TRIM_CLEARANCE = 2.5
+GATE_SPINE_CLEARANCE = 1.5
+SHIELD = "shield"
 INVERTER_PITCH = 2.0
 INVERTERS = ["D5", "D4", "D3", "D2", "D1", "D0", "HALF"]
 DAC_MIRROR_STEP = 9.25
@@ -903,9 +905,14 @@ def draw_dac(layout):
         for net, _, _ in pins:
             channels_of.setdefault(net, set()).add(channel)
     spine_nets = {net: (min(found), max(found)) for net, found in channels_of.items() if len(found) > 1}
-    spine_index, spine_count = assign_tracks(spine_nets, 1.0, gap=0.5)
+    spine_index, spine_count = assign_tracks({net: span for net, span in spine_nets.items() if net != "gate"},
+                                             1.0, gap=0.5)
     spine_x.update({net: spine_x["TRIMN"] - TRIM_CLEARANCE + (offset + 0.25) * SPINE_PITCH
                     for net, offset in spine_index.items()})
+
+    # The units' gate line is kept apart from the switch lines, whose edges would kick it. Its
+    # spine stands alone beyond TRIMP's, and in every row a grounded track shields its track.
+    spine_x["gate"] = spine_x["TRIMP"] + GATE_SPINE_CLEARANCE
 
     # assign each channel's tracks from its pins to the spines
     tracks = []
@@ -930,7 +937,9 @@ def draw_dac(layout):
         drain_end = sorted(net for net, found in ends.items() if found == {True})
         source_end = sorted(net for net, found in ends.items() if found == {False})
         both = sorted(net for net, found in ends.items() if len(found) == 2)
-        order = (["gate"] if "gate" in spans else []) + drain_end + both
+        if "gate" in spans:
+            spans[SHIELD] = (left_tap + 0.2, spans["gate"][1])
+        order = (["gate", SHIELD] if "gate" in spans else []) + drain_end + both
         if len(order) + len(source_end) > limit:
             raise ValueError(f"dac: a row needs more than {limit} tracks")
         indices = {net: index for index, net in enumerate(order)}
@@ -957,6 +966,8 @@ def draw_dac(layout):
             track_y[channel, net] = y
             left, right = spans[net]
             rect(cell, "met2", left - 0.3, y - 0.15, right + 0.3, y + 0.15)
+            if net == SHIELD:
+                via_stack(cell, left, y, "met1", "met2")
 
     # draw the places, dummies at both ends of every row
     for band in bands:
