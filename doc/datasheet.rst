@@ -82,8 +82,8 @@ A calibration runs after every rising edge of EN, counted in CLK cycles.
      - The FSM is cleared, PG is at VDD, VA and VB are at VSS, every branch is off, CAL_DONE is low.
    * - Start
      - 6
-     - EN is synchronised. The start-up circuit pulls PG down until the core carries about 350 nA,
-       and the loop settles closed.
+     - EN is synchronised. The start-up circuit pulls PG down until the core carries about 280 nA
+       (234 to 328 nA over the corners), and the loop settles closed.
    * - Search
      - 24
      - PG holds its own value, the OTA inputs are shorted at VA and the comparator is on. Six bits,
@@ -98,7 +98,7 @@ A calibration runs after every rising edge of EN, counted in CLK cycles.
      - CAL_DONE is high and the code is held.
 
 EN to CAL_DONE is 36 cycles (360 us at 100 kHz). With EN at the end of a 10 us supply ramp, CAL_DONE
-comes at 362 us at every corner. The held gate voltage PG moves by at most 1.9 mV over the search,
+comes at 362 us at every corner. The held gate voltage PG moves by at most 2.1 mV over the search,
 because the preset joins OUT to PG for only about 0.2 us at each trial edge.
 
 .. image:: calibration_tt.png
@@ -109,11 +109,11 @@ side of the held PG at each trial, and the code settles bit by bit (``doc/plot_c
 Characteristics
 ---------------
 
-Every figure in this table is from the clean-clone CI run of commit 38edfcd on 2026-12-25 (``bash
-.ci/run``, which runs ``signoff run`` on ``signoff/tsense.toml``, ``signoff/ptat_core.toml`` and
-``signoff/ota.toml``), and every row there passed. The source column says what was simulated:
-"extracted" is the drawn ptat_core and ota from their capacitance-only extraction, with the other
-analog blocks on the schematic and their estimated wire loads. Corners are tt (1.8 V, 27 C),
+Every figure in this table is from the clean-clone CI run of commit 38fd1ae on 2026-12-25 (``bash
+.ci/run``, which runs ``signoff run`` on ``signoff/tsense.toml`` and on the configuration of each
+drawn leaf), and every row there passed. The source column says what was simulated: "extracted"
+is all eight analog leaves from their capacitance-only extraction, with estimated wire loads on
+the nets between them. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and rows with
 mismatch use 20 fixed-seed samples at each corner.
 
@@ -129,17 +129,17 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Temperature error, untrimmed
      - -40, 27 and 85 C, three corners, 20 samples each
      - within 3 C
-     - -1.80 to 2.22 C
+     - -1.62 to 1.36 C
      - extracted
    * - Temperature error, whole circuit from power-up
      - tt, ss_cold, ff_hot, no mismatch
      - within 3 C
-     - -0.22 to 0.26 C
+     - -0.23 to 0.24 C
      - extracted
    * - Temperature error after a 30 us disable
      - three corners
      - within 3 C
-     - -0.22 to 0.26 C
+     - -0.23 to 0.24 C
      - extracted
    * - Indicated-temperature shift, 1.62 to 1.98 V
      - 27 C, three corners
@@ -149,7 +149,7 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Residual offset after calibration
      - three corners, 20 samples each
      - within 0.5 mV
-     - -0.153 to 0.121 mV
+     - -0.127 to 0.136 mV
      - extracted
    * - Calibration code, transient less DC search
      - three corners, an offset mid-code and one a quarter LSB below a boundary
@@ -159,7 +159,7 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Held PG drift over the search
      - three corners
      - within 3 mV
-     - -1.86 to -1.24 mV
+     - -2.07 to -1.20 mV
      - extracted
    * - CAL_DONE after the start of a 10 us supply ramp
      - three corners
@@ -169,22 +169,22 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Supply current after calibration, IBIAS included
      - tt, 1.8 V, 27 C
      - at most 8 uA (stretch 4 uA)
-     - 6.49 uA
+     - 6.48 uA
      - extracted
    * - Supply current with EN low
      - tt; three corners
      - at most 10 nA at tt, 100 nA at every corner
-     - 1.52 nA at tt; 1.28 to 44.8 nA
+     - 1.52 nA at tt; 1.30 to 44.9 nA
      - extracted
    * - Energy of one reading, EN to the end of the acquisition
      - tt; three corners
      - none
-     - 4.58 nJ at tt; 3.35 to 6.17 nJ
+     - 4.56 nJ at tt; 3.34 to 6.15 nJ
      - extracted
    * - Loop phase margin
      - -40 and 85 C, three corners
      - at least 55 degrees
-     - 59.3 to 84.8 degrees
+     - 58.7 to 84.4 degrees
      - extracted
    * - OTA input common-mode margin for 60 dB
      - ss, 1.62 V, -40 C
@@ -194,12 +194,12 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Model less transistors, temperature error
      - tt, no mismatch, -40, 27 and 85 C
      - within 0.5 C
-     - 0.010 C
+     - 0.026 C
      - model and extracted
    * - Temperature error after a one-point trim at 27 C, three sigma
      - 200 model samples, each corner
      - at most 1 C (stretch)
-     - 1.40 to 1.46 C, not met
+     - 1.44 to 1.47 C, not met
      - model
    * - Resolution, rms
      - tt, 5 pF and the sampling gate, 1 Hz to 100 MHz
@@ -233,9 +233,12 @@ Stability
 ---------
 
 The loop is the OTA driving the mirror gates, with the core's VB and VA as its inputs. Its slowest
-point is ss_cold at -40 C, where the loop crosses unity at 30.4 kHz with 59.3 degrees of margin
-(``doc/plot_loop.py``, same run). Hot, the margin is 83 to 85 degrees, and the unity-gain frequency
-falls to 14.9 kHz at ff_hot, just under the 15 kHz that the release is designed for.
+point is ss_cold at -40 C, where the loop crosses unity at 30.3 kHz with 58.7 degrees of margin
+(``doc/plot_loop.py``, same run). Hot, the margin is 82 to 84 degrees, and the unity-gain frequency
+falls to 14.9 kHz at ff_hot, just under the 15 kHz that the release is designed for. The drawn
+DAC's wiring on the OTA's load nodes, 37 fF on each, costs 0.6 degrees of the margin at ss_cold
+(59.3 degrees with the DAC on its schematic, ``signoff sim signoff/tsense.toml loop --corner
+ss_cold``).
 
 .. image:: loop_ss_cold.png
 
@@ -250,21 +253,69 @@ reading; then EN low for 30 us and the same sequence again (``doc/plot_sensor.py
 
 .. image:: held_gate.png
 
-Drawn core
-----------
+Layout
+------
 
-The pnp array and the mirror bank (``ptat_core``, 164.5 x 221.4 um) and the OTA (``ota``,
-75.0 x 30.0 um) are drawn by ``layout/core.py``. Both pass Magic's full DRC rules and the kit's
-KLayout deck with zero errors and match their schematics in netgen. The 5x5 pnp array sits in a
-ring of 24 dummy units with every terminal on VSS, so every active unit has the same neighbours.
-The mirror bank puts one series device of every unit in each of four rows, alternate rows
-mirrored, so the A, B and K units share one centroid, and the OTA's input pair is drawn as
-A B B A A B B A fingers. The OTA's output source and sink are cascoded, biased from NB copies
-inside the cell, so its gain at the run output level stays above 60 dB hot at 1.62 V.
+Every analog leaf is drawn by ``layout/core.py`` from the kit's devices, and every whole-circuit
+figure above simulates the eight extractions. Each leaf passes Magic's full DRC rules and the
+kit's KLayout deck with zero errors, matches its schematic in netgen, and meets a row of its own
+(``signoff/CELL.toml``, same run).
 
-.. image:: ptat_core_layout.png
+.. list-table::
+   :header-rows: 1
 
-.. image:: ota_layout.png
+   * - Cell
+     - Size
+     - Area
+     - Placement
+     - Own row
+   * - ``ptat_core``
+     - 164.5 x 221.4 um
+     - 36,421 um2
+     - 5x5 pnp array in a ring of 24 dummies; mirror bank in four rows, one series device of every
+       unit in each row, alternate rows mirrored
+     - K to A ratio within 1 % of 3
+   * - ``ptat_res``
+     - 150.6 x 214.1 um
+     - 32,256 um2
+     - 22 strips of 5.73 um in one row, B B A B B A B B A B B, a dummy at each end
+     - R2/R1 within 0.5 % of 8/3
+   * - ``ota``
+     - 75.0 x 30.0 um
+     - 2,250 um2
+     - input pair as A B B A A B B A fingers with end dummies; loads and their copies interdigitated
+     - gain at the run output level at least 60 dB
+   * - ``dac``
+     - 89.8 x 109.5 um
+     - 9,834 um2
+     - 5x20 array of upright units, every bit's centroid at the centre, half cell in the middle,
+       reference units spread through it, a ring of dummies
+     - largest step error, 0.5 LSB without and 1 LSB with mismatch
+   * - ``comparator``
+     - 38.1 x 15.0 um
+     - 571 um2
+     - pair side by side between dummies over its mirror load
+     - delay at 10 mV overdrive at most 2 us
+   * - ``startup``
+     - 46.6 x 15.5 um
+     - 722 um2
+     - pmos row over nmos row
+     - kick released between 200 and 345 nA of core current
+   * - ``bias``
+     - 29.6 x 9.9 um
+     - 294 um2
+     - reference diode between two dummies
+     - NB copy over IBIAS within 1 % of 0.5
+   * - ``calsw``
+     - 61.5 x 8.9 um
+     - 545 um2
+     - pmos row over nmos row, the preset delay's MIM capacitor at the end
+     - PG step from one preset pulse within 0.5 mV
+
+The leaves take 82,893 um2 in all, before the top level is drawn. The picture shows them at
+one scale (``layout/plot_leaves.py``).
+
+.. image:: leaves_layout.png
 
 The FSM goes through the kit's stock OpenROAD flow on sky130hd: 120 logic cells in a 60 x 60 um
 block.
@@ -286,3 +337,7 @@ Note the following before you design the sensor in:
 - The resolution is an estimate from .noise of the closed loop, because ngspice has no periodic
   noise analysis, and ngspice's poly resistors make almost no noise, so their thermal noise was
   added in the noise deck.
+- The leaves are drawn and extracted, but the top level is not: the wiring between the leaves is
+  still an estimate, and the extraction takes capacitance only.
+- The comparator's delay at 10 mV overdrive is 1.72 us at ff_hot against the 2 us that its row
+  allows, because of 4.9 fF of wiring on its slow node. Every calibration in CI holds its code.

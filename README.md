@@ -22,53 +22,70 @@ closed with the offset nulled and CAL_DONE rises. No part-specific trim is store
 ## Results
 
 Every figure below is from the clean-clone CI run (`bash .ci/run`, which calls `make test`) of
-commit 38edfcd on 2026-12-25, in which `signoff run` gave SIGNOFF PASS on all three configurations.
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
-85 C, low R and C). Rows with samples use 20 fixed-seed mismatch samples at each corner. The source
-column says what was simulated: "extracted core" is the drawn `ptat_core` and `ota` from their
-extraction (capacitance only), with the other blocks on the schematic and their estimated wire
-loads, which sit on the nets between blocks and stay until the top level is drawn. Every bench
+commit 38fd1ae on 2026-12-25, in which `signoff run` gave SIGNOFF PASS on all nine configurations
+(`signoff/tsense.toml` and one for each drawn leaf). Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows with samples use 20
+fixed-seed mismatch samples at each corner. In that run every analog bench simulated all eight
+analog leaves (`ptat_core`, `ptat_res`, `ota`, `dac`, `comparator`, `startup`, `bias`, `calsw`)
+from their extraction, capacitance only, which the source column calls "extracted leaves". The
+estimated wire loads sit on the nets between the leaves and stay until the top level is drawn, and
+the FSM's interface buffers are the kit's standard cells from their SPICE netlist. Every bench
 feeds IBIAS from a 1:1 pmos mirror of kit devices (`bench/mcu_bias.spice`), as an MCU does, so the
 pin stops at VDD while EN is low.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, whole circuit from power-up, typical | within 3 C | -0.012 C | tt | extracted core | met |
-| Temperature error, whole circuit from power-up | within 3 C | 0.258 C | ss_cold | extracted core | met |
-| CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | extracted core | met |
-| Temperature error after a 30 us disable (project row) | within 3 C | 0.258 C | ss_cold | extracted core | met |
-| Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | extracted core | met |
-| PG drift over the search (project row) | within 3 mV | -1.86 mV | ff_hot | extracted core | met |
-| Largest PG move in the calibration transient (project row) | at most 3 mV | 1.55 mV | tt | extracted core | met |
-| Supply current after calibration | at most 8 uA | 6.49 uA | tt | extracted core | met |
-| Supply current, stretch | at most 4 uA | 6.49 uA | tt | extracted core | missed (stretch) |
-| Supply current with EN low, typical (project row) | at most 10 nA | 1.52 nA | tt | extracted core | met |
-| Supply current with EN low (project row) | at most 100 nA | 44.8 nA | ff_hot | extracted core | met |
-| Residual OTA offset, DC search | within 0.5 mV | -0.153 mV | ff_hot sample 11 | extracted core | met |
-| Calibration transient code less DC code | 0 | 0 | every corner | extracted core | met |
-| Calibration code less DC code, offset a quarter LSB below a boundary (project row) | 0 | 0 | every corner | extracted core | met |
-| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | 2.22 C | ss_cold, -40 C, sample 19 | extracted core | met |
-| Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | 0.190 C | ff_hot | extracted core | met |
-| Loop phase margin at -40 and 85 C | at least 55 deg | 59.3 deg | ss_cold, -40 C | extracted core | met |
+| Temperature error, whole circuit from power-up, typical | within 3 C | -0.024 C | tt | extracted leaves | met |
+| Temperature error, whole circuit from power-up | within 3 C | 0.239 C | ss_cold | extracted leaves | met |
+| CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | extracted leaves | met |
+| Temperature error after a 30 us disable (project row) | within 3 C | 0.239 C | ss_cold | extracted leaves | met |
+| Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | extracted leaves | met |
+| PG drift over the search (project row) | within 3 mV | -2.07 mV | ff_hot | extracted leaves | met |
+| Largest PG move in the calibration transient (project row) | at most 3 mV | 1.81 mV | ff_hot | extracted leaves | met |
+| Supply current after calibration | at most 8 uA | 6.48 uA | tt | extracted leaves | met |
+| Supply current, stretch | at most 4 uA | 6.48 uA | tt | extracted leaves | missed (stretch) |
+| Supply current with EN low, typical (project row) | at most 10 nA | 1.52 nA | tt | extracted leaves | met |
+| Supply current with EN low (project row) | at most 100 nA | 44.9 nA | ff_hot | extracted leaves | met |
+| Residual OTA offset, DC search | within 0.5 mV | 0.136 mV | ff_hot sample 20 | extracted leaves | met |
+| Calibration transient code less DC code | 0 | 0 | every corner | extracted leaves | met |
+| Calibration code less DC code, offset a quarter LSB below a boundary (project row) | 0 | 0 | every corner | extracted leaves | met |
+| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | -1.62 C | ss_cold, 85 C, sample 16 | extracted leaves | met |
+| Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | 0.190 C | ff_hot | extracted leaves | met |
+| Loop phase margin at -40 and 85 C | at least 55 deg | 58.7 deg | ss_cold, -40 C | extracted leaves | met |
 | OTA input common-mode margin | at least 0 mV | 430 mV | ss_cold | extracted ota | met |
-| Model less transistors, temperature error at typical | within 0.5 C | 0.010 C | tt | model and extracted core | met |
-| Temperature error after a one-point trim at 27 C, three sigma | at most 1 C | 1.46 C | tt | model | missed (stretch) |
+| Model less transistors, temperature error at typical | within 0.5 C | 0.026 C | tt | model and extracted leaves | met |
+| Temperature error after a one-point trim at 27 C, three sigma | at most 1 C | 1.47 C | tt | model | missed (stretch) |
 | Failures in the logic bench | 0 | 0 | RTL | RTL in Verilator | met |
 | Unknown outputs after reset | 0 | 0 | RTL | RTL in Icarus | met |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 4.31 ns | slow | routed FSM | met |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.160 ns | fast | routed FSM | met |
 | Routing, DRC and antenna violations | 0 | 0 | | routed FSM | met |
 | K to A ratio of the drawn mirror bank (`signoff/ptat_core.toml`) | 2.97 to 3.03 | 3.0024 | ss_cold | extracted ptat_core | met |
+| R2/R1 of the drawn array less 8/3 (`signoff/ptat_res.toml`) | within 0.5 % | 0.018 % | ff_hot | extracted ptat_res | met |
 | OTA gain at the run output level (`signoff/ota.toml`) | at least 60 dB | 77.8 dB | ff_hot | extracted ota | met |
+| DAC's largest step error, no mismatch (`signoff/dac.toml`) | at most 0.5 LSB | 1.1e-7 LSB | ff_hot | extracted dac | met |
+| DAC's largest step error, 20 samples at tt (`signoff/dac.toml`) | at most 1 LSB | 0.71 LSB | tt sample 10 | extracted dac | met |
+| Comparator delay at 10 mV overdrive (`signoff/comparator.toml`) | at most 2 us | 1.72 us | ff_hot | extracted comparator | met |
+| Core current at which the start-up's kick releases (`signoff/startup.toml`) | 200 to 345 nA | 327.9 nA | ss_cold | extracted startup | met |
+| NB copy over IBIAS, drain at NB (`signoff/bias.toml`) | 0.495 to 0.505 | 0.49998 | ff_hot | extracted bias | met |
+| PG step from one preset pulse, OUT at PG (`signoff/calsw.toml`) | within 0.5 mV | 0.008 mV | ss_cold | extracted calsw | met |
+
+The DAC's step error without mismatch is about 1e-7 LSB, because every unit has its own switch
+pair, so the row checks the drawn array's wiring: with one D5 unit left open, by hand outside CI,
+it read 1.0 LSB. The comparator's delay at ff_hot is 1.03 us on the schematic and 1.72 us drawn,
+because of the wiring on its slow node X (4.9 fF). The start-up releases its kick at 275 nA at tt
+and 234 nA at ff_hot. The bias row takes the copy with its drain at NB, as the diode's own drain
+is; a copy at the OTA tail's drain level, 0.22 V at tt, carries 0.478 to 0.486 of IBIAS over the
+corners, and every whole-circuit row simulates that.
 
 The supply current with EN low is taken from a second transient of the sensor bench, at full
 supply with EN held low, which starts from the disabled operating point, so a node that floats with
 EN low has settled by leakage there. The same bench prints the energy of one reading, from EN to
-the end of the acquisition: 4.58 nJ at tt (3.35 nJ at ss_cold, 6.17 nJ at ff_hot).
+the end of the acquisition: 4.56 nJ at tt (3.34 nJ at ss_cold, 6.15 nJ at ff_hot).
 
 The loop's phase margin at ss_cold and -40 C reads the same from its Bode plot
 (`doc/loop_ss_cold.png`, drawn by `doc/plot_loop.py` from that run's loop bench): the gain crosses
-0 dB at 30.4 kHz. At ff_hot and 85 C the unity-gain frequency is 14.9 kHz, just under the 15 kHz
+0 dB at 30.3 kHz. At ff_hot and 85 C the unity-gain frequency is 14.9 kHz, just under the 15 kHz
 that the release is designed for, and the release still settles there (`signoff/pending` lists it
 as loop_ugf_crossing).
 
@@ -88,19 +105,22 @@ sides cannot share mismatch draws, so they agree only in spread. The schematic w
 the same samples before the OTA's output stage and the resistor units changed, and that run was
 not repeated.
 
-| Corner | Temperature | Extracted core, 20 samples | Model, 200 samples |
+| Corner | Temperature | Extracted leaves, 20 samples | Model, 200 samples |
 |---|---|---|---|
-| tt | -40 C | 0.71 C | 0.66 C |
-| tt | 27 C | 0.65 C | 0.70 C |
-| tt | 85 C | 0.52 C | 0.83 C |
-| ss_cold | -40 C | 0.82 C | 0.72 C |
-| ss_cold | 27 C | 0.69 C | 0.73 C |
-| ss_cold | 85 C | 0.66 C | 0.86 C |
-| ff_hot | -40 C | 0.62 C | 0.61 C |
-| ff_hot | 27 C | 0.62 C | 0.66 C |
-| ff_hot | 85 C | 0.60 C | 0.71 C |
+| tt | -40 C | 0.60 C | 0.63 C |
+| tt | 27 C | 0.68 C | 0.68 C |
+| tt | 85 C | 0.59 C | 0.76 C |
+| ss_cold | -40 C | 0.75 C | 0.71 C |
+| ss_cold | 27 C | 0.67 C | 0.70 C |
+| ss_cold | 85 C | 0.74 C | 0.74 C |
+| ff_hot | -40 C | 0.51 C | 0.59 C |
+| ff_hot | 27 C | 0.46 C | 0.60 C |
+| ff_hot | 85 C | 0.56 C | 0.70 C |
 
-The worst single sample on the extraction is 2.22 C, at ss_cold, -40 C, sample 19.
+The worst single sample on the extraction is -1.62 C, at ss_cold, 85 C, sample 16. The extracted
+netlists are flat and renumbered, so they draw different mismatch from the schematic under the
+same seed: a sample's number names a draw of that run, not a part, and the worst sample moved from
+ss_cold, -40 C, sample 19 (2.22 C) when six more leaves were extracted.
 
 ## Model
 
@@ -130,27 +150,25 @@ In the CI run above the model bench gave, at tt:
 | Q1:Q2 beta | 0.17 C | 0.10 C |
 | Mirror A:B | 0.20 C | 0.16 C |
 | Mirror K | 0.30 C | 0.40 C |
-| R2/R1 | 0.30 C | 0.29 C |
-| Residual offset | 0.32 C | 0.30 C |
-| Total | 0.75 C | 0.83 C |
+| R2/R1 | 0.30 C | 0.21 C |
+| Residual offset | 0.32 C | 0.31 C |
+| Total | 0.75 C | 0.76 C |
 
 The K term is over its budget because a mirror unit's current spreads by 0.12 % at 27 C in the
-unit draws, against the 0.084 % of the plan, and the total of the 200 samples is 0.83 C against
-the plan's 0.75 C (0.86 C at ss_cold, 0.71 C at ff_hot, all at 85 C). The worst of the circuit's
-20 samples stays at 2.22 C against the 3 C limit. A resistor unit spreads by 0.112 % in that run's
-40 draws; the two-strip unit has 1.65 times the area of the earlier 8.9 um strip, which predicts
-0.093 %, and 40 draws resolve a spread only to about 11 %. The model agrees with the whole circuit
-within 0.010 C at tt (0.065 C at ss_cold and 0.002 C at ff_hot). A one-point trim leaves 1.40 to
-1.46 C at three sigma, so the stretch row stays unmet. The
-resolution, from .noise of the closed loop with the sampling gate and the 5 pF in the deck over
-1 Hz to 100 MHz, is 0.11 C rms; it is an estimate, because ngspice has no periodic noise analysis.
+unit draws, against the 0.084 % of the plan, and the total of the 200 samples is 0.76 C against
+the plan's 0.75 C (0.74 C at ss_cold, 0.70 C at ff_hot, all at 85 C). A resistor unit spreads by
+0.083 % in that run's 40 draws, where the two-strip unit's area predicts 0.093 %; the CI run of
+commit 38edfcd drew 0.112 %, and 40 draws resolve a spread only to about 11 %. The model agrees
+with the whole circuit within 0.026 C at tt (0.088 C at ss_cold and 0.011 C at ff_hot). A one-point trim leaves 1.44 to 1.47 C at three sigma, so the stretch row
+stays unmet. The resolution, from .noise of the closed loop with the sampling gate and the 5 pF
+in the deck over 1 Hz to 100 MHz, is 0.11 C rms; it is an estimate, because ngspice has no periodic noise analysis.
 The log of that run shows that a res_xhigh_po unit makes only 2.7 % of its thermal noise in
 ngspice, so the noise deck adds 4kT/R current noise across R1 and R2.
 
 Note that ngspice draws the pnp's XTI apart from its saturation current in the unit runs, so the
 transistor benches do not show the kit's tie, while the model keeps it. The planted fault
 `tests/faults/model_q2_unit_open.patch` leaves one Q2 unit off VE2 in layout and schematic alike;
-in that CI run the transistors then read 3.1 to 4.9 C low, agreement_c is 4.82 C, and
+in that CI run the transistors then read 3.1 to 4.9 C low, agreement_c is 4.83 C, and
 model_agreement fails.
 
 ## Logic and flow
@@ -179,13 +197,13 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that faile
 pending list. The Python code needs numpy, scipy, pytest and matplotlib.
 
 ```
-make sim      # build the FSM for d_cosim and the drawn core, then run the whole sensor at tt
-make layout   # draw ptat_core and ota into build/layout
-make test     # pytest, then signoff run on signoff/tsense.toml, ptat_core.toml and ota.toml,
-              # then the pending list
+make sim      # build the FSM for d_cosim and the drawn leaves, then run the whole sensor at tt
+make layout   # draw the eight analog leaves into build/layout
+make test     # pytest, then signoff run on signoff/tsense.toml and the eight leaves'
+              # configurations, then the pending list
 ```
 
-`make` alone rebuilds the FSM's d_cosim library, the drawn core and the two netlists that scripts
+`make` alone rebuilds the FSM's d_cosim library, the drawn leaves and the two netlists that scripts
 type out (`spice/gen_ptat_core.py`, `spice/gen_dac.py`). The other netlists in `spice/` are
 hand-written. `make convert` fits the conversion again after a change to the core, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
@@ -194,47 +212,79 @@ outside CI (results in `doc/crossings.rst`).
 ## Layout
 
 `layout/core.py` is one klayout.db script that places the kit's devices and draws the metal between
-them. Magic's own device generator (`layout/devices.tcl`) makes the MOSFET units, and the pnp is the
-kit's fixed cell. The GDS goes to `build/layout` and is never committed.
+them for all eight analog leaves. Magic's own device generator (`layout/devices.tcl`) makes the
+MOSFET, resistor and capacitor units, and the pnp is the kit's fixed cell. The GDS goes to
+`build/layout` and is never committed. `python3 layout/core.py CELL` draws one cell.
 
 | Cell | Contents | Size | Wiring capacitance |
 |---|---|---|---|
 | `ptat_core` | 5x5 pnp array with Q1 in the centre, in a ring of 24 dummy pnp units on VSS (7x7 in all); mirror bank in four rows (D A K B K K D, then mirrored), one series device of every unit in each row; PG capacitor on top | 164.5 x 221.4 um | 3.25 pF, 2.3 pF of it the wells to the substrate |
+| `ptat_res` | 22 upright 5.73 um strips in one row, each unit's two strips side by side, units in the order B B A B B A B B A B B (A of R1, B of R2) with a dummy strip on VSS at each end, so R1 and R2 share one centroid; one ring of substrate taps | 150.6 x 214.1 um | 0.09 pF |
 | `ota` | input pair as A B B A A B B A fingers with a dummy at each end, tail row below; output mirror upright as M S S M beside the pair with the nmos cascode and its bias above it, all in one substrate ring; lvt loads and their 1:3 copies interdigitated, pmos cascodes below them and their bias beside them | 75.0 x 30.0 um | 0.26 pF |
+| `dac` | 100 unit places in a 5x20 array of upright units, point-symmetric, so every bit's units have their centroid at the centre (D0 and the fixed unit mirror each other); the half cell and the fixed half as a cross-coupled quad in the middle; the 30 reference units spread through the array; a ring of 56 dummy units; each unit with its own switch pair, the TRIMP switch at its drain end and the TRIMN switch at its source end, so TRIMP and TRIMN run in separate third-metal gaps and never side by side; the units' gate line on a spine of its own beyond TRIMP's and shielded by a grounded track in every row; inverters and the bias copy in a band above | 89.8 x 109.5 um | 0.96 pF, 37 fF of it on each of TRIMP and TRIMN |
+| `comparator` | lvt pair side by side between two dummies over its nmos mirror load, tail and its reference beside it, the slow node X on a short spine to the first inverter | 38.1 x 15.0 um | 0.08 pF |
+| `startup` | pmos row (enable logic, PG pull-up, kick inverter, current sense) over an nmos row (pull-downs, sense sink, kick path with the 10 um kick device turned along the row) | 46.6 x 15.5 um | 0.10 pF |
+| `bias` | reference diode as dummy, MD1, MD2, dummy in one row with the input switch and the NB pull-down, the enable inverter's pmos in its own well | 29.6 x 9.9 um | 0.02 pF |
+| `calsw` | pmos row over nmos row, no two devices in one column, every net on a second-metal track in the channel between the rows; the preset delay's MIM capacitor at the end | 61.5 x 8.9 um | 0.07 pF |
 
-Each cell has a configuration of kind analog (`signoff/ptat_core.toml`, `signoff/ota.toml`) that
-requires zero DRC errors in Magic's full rules and the kit's KLayout deck and an LVS match by
-netgen, and holds one row on the cell alone. `signoff/ptat_core.toml` also plants a layout fault
-(one Q2 unit's emitter strap cut short), which LVS catches. The pictures `doc/ptat_core_layout.png`
-and `doc/ota_layout.png` were drawn by `layout/plot.py` (for example
-`python3 layout/plot.py build/layout/ota.gds ota doc/ota_layout.png --width 1000`).
+The sizes come from `make layout` and the wiring capacitance is the sum of the capacitors in
+`signoff extract signoff/CELL.toml CELL`, both at commit 38fd1ae. The estimated wire loads in
+`spice/tsense_analog.spice` sit on nets between the leaves, which no leaf contains, so they stay
+until the top level is drawn. Each leaf has its own configuration of kind analog,
+`signoff/CELL.toml`, which requires zero DRC errors in Magic's full rules and the kit's KLayout
+deck and an LVS match by netgen, and holds one row on the cell alone (two for the DAC, with and
+without mismatch). `signoff/ptat_core.toml` also plants a layout fault (one Q2 unit's emitter
+strap cut short), which LVS catches. The picture `doc/leaves_layout.png` shows the eight leaves at
+one scale, drawn by `layout/plot_leaves.py` (`python3 layout/plot_leaves.py doc/leaves_layout.png`
+after `make layout`).
+
+Magic extracts each resistor strip as res_xhigh_po_5p73, the kit's 5.73 um device, with the
+schematic's length, and the kit's combined models run it as res_xhigh_po at that width, so the
+drawn strip simulates at the schematic's value. A strip of any other width fails LVS. In the DAC
+each unit has its own node between its current source and its switch pair, because a node shared
+by all the units of a bit, drawn, put 160 to 200 fF on whichever trim node its switches chose
+(design failure "Trim DAC's bit nodes on the OTA loads"). The units' gate line is held only by
+the 30 reference diodes, so a switch line's edge coupled onto it disturbs the DAC's current for
+microseconds while OUT integrates it; drawn beside the switch lines, it made one calibration
+transient at ff_hot hold the wrong code (design failure "Switch lines kicking the DAC's gate
+line").
 
 ## Benches
 
 | Bench | Kind | What it runs | Runs in CI | Time in CI |
 |---|---|---|---|---|
-| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading; then 40 us at full supply with EN low | 3 | 62 s |
-| offset | command | six-code DC search as the FSM walks it | 60 | 63 s |
-| calib | command | DC search and the FSM's transient on two known offsets | 3 | 66 s |
-| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 229 s |
-| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 23 s |
-| loop | deck | Middlebrook's double injection at the run switch | 6 | 8 s |
+| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading; then 40 us at full supply with EN low | 3 | 85 s |
+| offset | command | six-code DC search as the FSM walks it | 60 | 92 s |
+| calib | command | DC search and the FSM's transient on two known offsets | 3 | 82 s |
+| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 361 s |
+| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 33 s |
+| loop | deck | Middlebrook's double injection at the run switch | 6 | 14 s |
 | headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 7 s |
-| model | command | unit runs, mismatch draws, noise and whole-circuit search, then the model | 3 | 160 s |
+| model | command | unit runs, mismatch draws, noise and whole-circuit search, then the model | 3 | 235 s |
 | logic | command | Verilator bench and Icarus reset test of the FSM | 1 | 7 s |
-| flow | command | stock OpenROAD flow of the FSM, then its timing | 1 | 67 s |
-| mirror_ratio | deck | drawn ptat_core alone: K to A and B to A current ratios | 3 | under 4 s |
-| headroom (ota) | deck | drawn ota alone, as headroom, at each corner's run levels | 3 | under 3 s |
+| flow | command | stock OpenROAD flow of the FSM, then its timing | 1 | 71 s |
+| mirror_ratio | deck | drawn ptat_core alone: K to A and B to A current ratios | 3 | under 1 s |
+| res_ratio | deck | drawn ptat_res alone: R1 at 0.75 uA, R2 at 2.25 uA | 3 | under 1 s |
+| headroom (ota) | deck | drawn ota alone, as headroom, at each corner's run levels | 3 | 9 s |
+| dac_steps | deck | drawn dac alone: the 64 codes and the half cell, trim outputs at the loop's levels | 23 | 11 s |
+| comparator_delay | deck | drawn comparator alone: 10 mV steps past REF at PG's run level, both ways | 3 | 2 s |
+| startup_release | deck | drawn startup alone with one core mirror unit: PG swept down from VDD | 3 | 2 s |
+| bias_mirror | deck | drawn bias alone: one NB unit copy against IBIAS from the MCU's mirror | 3 | under 1 s |
+| preset_step | deck | drawn calsw alone: one preset pulse with OUT at PG, then with OUT from VSS | 3 | 2 s |
 
-Every analog bench above runs on the extracted core. The command benches start every operating
+Every analog bench above runs on the extracted leaves. The figures of dac_steps,
+comparator_delay and startup_release come from `bench/cell_figures.py`, which reads the tables
+that the decks write and has its own tests. The command benches start every operating
 point from the voltages that a 50 us transient from power-up leaves on the loop's nets, because
 from fixed nodesets ngspice's gmin stepping failed in nearly every sample at ff_hot and -40 C
 (design failure "Gmin stepping in the DC search at ff_hot, -40 C"). Each time is the span between
-the first and last file that the bench wrote in the clean-clone CI run of commit 38edfcd on
+the first and last file that the bench wrote in the clean-clone CI run of commit 38fd1ae on
 2026-12-25 (8 cores), where the benches share the cores, so the times overlap. In that run the
-spec check of `signoff/tsense.toml` took 456 s and its three planted faults 155 s, and
-`signoff/ptat_core.toml` and `signoff/ota.toml` with DRC, LVS, extraction, their rows and the
-layout fault took under 40 s together. The whole `.ci/run` took 10 minutes 51 seconds.
+spec check of `signoff/tsense.toml` took 689 s and its three planted faults 257 s, and the eight
+leaves' configurations with DRC, LVS, extraction, their rows and the layout fault took 90 s
+together. The whole `.ci/run` took 16 minutes 57 seconds. With six more leaves extracted, and the
+DAC's dummy units and per-unit nodes, the temperature bench took 361 s against 229 s in the run of
+commit 38edfcd, which simulated only the core and the OTA from their extraction.
 
 The documents in `doc/` cover the design review (`doc/design_review.rst`), the design failures met on
 the way (`doc/failures.rst`), the crossings (`doc/crossings.rst`) and the datasheet
