@@ -243,3 +243,29 @@ test or run that covers it. Runs named here are benches of
        outside CI) gave no gmin stepping failure and every sample measured
        (design failure "Gmin stepping in the DC search at ff_hot, -40 C");
        every command bench of ``signoff/tsense.toml`` in CI.
+   * - SR6
+     - The drawn DAC's unit gate line is held only by its 30 reference
+       diodes at 20 nA. Drawn beside the switch lines, with 24 fF to D5, each
+       trial edge kicked it and the DAC's current recovered over
+       microseconds, while OUT, open loop in the search, integrated the
+       difference: the calibration transient at ff_hot held code 52 where the
+       DC search held 51.
+     - high
+     - The gate line has a spine of its own beyond TRIMP's and a grounded
+       track beside its track in every row (15 fF to D5 is left, which moves
+       OUT by 8 mV at the trial that had failed).
+     - ``calib`` at every corner on the extracted DAC (row
+       calibration_code), which failed at ff_hot in the CI run of commit
+       69adb80 and holds since.
+   * - SR7
+     - The start-up's kick was released at 412 nA of core current at ss_cold,
+       while the core runs at 511 nA there in ngspice and at about 430 nA in
+       silicon, where R1's temperature coefficient, which ngspice drops, adds
+       17 % at -40 C, so the sense and sink mismatch could leave the kick on
+       in run.
+     - medium
+     - The sense sink is lengthened to l 10, which releases the kick at 234 to
+       328 nA over the corners.
+     - ``startup_release`` of ``signoff/startup.toml`` (row startup_release,
+       200 to 345 nA, the upper bound 80 % of the cold run current in
+       silicon), and ``sensor`` at every corner.
