@@ -8,15 +8,10 @@ and run each block's shortest bench once at each. They run outside CI with
 ``make crossings``, which writes one log a bench and corner to
 ``build/crossings``.
 
-Every figure here is from ``make crossings`` on 2026-12-25 (``signoff sim
-bench/crossings.toml BENCH --corner CORNER --samples 0 --at temp=T``): the drawn
-ptat_core and ota extracted, the other blocks on the schematic with estimated
-wire loads, no mismatch, each corner at its own temperature. The calib row was
-run again after the bench was keyed by process (see below). The headroom and
-loop rows were run again after the OTA's output stage was cascoded, with
-``signoff sim bench/crossings.toml headroom --corner CORNER --samples 0 --at
-temp=T`` and the same command for loop, on the drawn and extracted OTA. The
-other rows are from the first run and were not repeated.
+Every figure here is from ``make crossings`` at commit 38fd1ae on 2026-12-25
+(``signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0 --at
+temp=T``), with all eight analog leaves extracted and estimated wire loads
+between them, no mismatch, each corner at its own temperature.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -69,46 +64,50 @@ margin for 60 dB. The other benches run the whole circuit.
      - 473
      - 363 or more
    * - loop: phase margin (deg), UGF (kHz)
-     - 59.4, 30.7
-     - 64.5, 26.3
-     - 84.5, 16.4
-     - 84.8, **14.95**
-     - 80.5, 28.3
-     - 83.3, 17.4
+     - 58.7, 30.3
+     - 64.0, 26.0
+     - 84.0, 16.3
+     - 84.4, **14.80**
+     - 79.6, 27.9
+     - 82.7, 17.2
    * - offset: residual (mV), code
-     - -0.060, 31
-     - -0.086, 31
-     - 0.062, 30
-     - 0.084, 31
-     - -0.057, 33
-     - -0.080, 33
+     - 0.004, 30
+     - 0.003, 30
+     - 0.050, 30
+     - -0.025, 30
+     - 0.051, 30
+     - 0.044, 30
    * - temperature: error (C), gate (kohm)
-     - 0.308, 2.5
-     - -0.328, 2.5
-     - 0.284, 21.3
-     - 0.302, 6.6
-     - 0.148, 0.71
-     - -0.066, 1.5
+     - 0.238, 2.5
+     - -0.284, 2.5
+     - -0.158, 21.3
+     - -0.488, 6.6
+     - 0.246, 0.71
+     - -0.039, 1.5
    * - calib: code errors (middle, boundary), largest PG move (mV)
-     - 0, 0, 1.16
-     - 0, 0, 1.06
-     - 0, 0, 0.83
-     - 0, 0, 0.62
-     - 0, 0, 1.32
-     - 0, 0, 1.24
+     - 0, 0, 1.25
+     - 0, 0, 1.15
+     - 0, 0, 0.99
+     - 0, 0, 1.39
+     - 0, 0, 2.17
+     - 0, 0, 2.05
    * - sensor: error (C), CAL_DONE (us), supply (uA), PG drift (mV)
-     - 0.308, 362.0, 5.06, -0.52
-     - -0.328, 362.0, 5.96, -0.35
-     - 0.284, 362.0, 7.83, -0.21
-     - 0.302, 362.0, 7.88, -0.67
-     - 0.148, 362.0, 5.12, 1.59
-     - -0.066, 362.0, 6.54, 1.16
+     - 0.239, 362.0, 5.21, -1.20
+     - -0.284, 362.0, 6.10, -1.00
+     - -0.160, 362.0, 7.98, -1.10
+     - -0.495, 362.0, 8.03, -1.32
+     - 0.246, 362.0, 5.27, -2.19
+     - -0.040, 362.0, 6.69, -2.36
 
 Every whole-circuit figure meets its row at every crossing: the temperature
-errors stay within 0.33 C, the calibration codes agree, PG holds within 1.6 mV,
+errors stay within 0.50 C, the calibration codes agree, PG holds within 2.4 mV,
 CAL_DONE comes at 362 us, and the second enable gives the same code and error.
-The supply current reaches 7.88 uA hot at 1.62 V, but the specification binds
-it at typical only (6.32 uA).
+The supply current reaches 8.03 uA hot at 1.62 V, above 8 uA, but the
+specification binds it at typical only (6.48 uA). The current with EN low
+reaches 26.1 nA there and 44.9 nA at ff_hot_high_rc, under the 100 nA of the
+project row that holds every corner. ``make crossings`` reports the sensor
+bench as failed at those two crossings because it also judges the rows that
+hold at typical only (supply_current and shutdown_current_typical) there.
 
 Misses
 ------
@@ -122,15 +121,14 @@ bench runs from 0.20 V to 1.40 V, so where the 60 dB window reaches its end
 (hot, below VA) the margin is given as a lower bound.
 
 The cascoded OTA has 1 to 2 % less transconductance, so the loop's unity-gain
-frequency at fast, hot and 1.62 V is 14.95 kHz, just under the 15 kHz that the
-release is designed for (15.2 kHz before). The sensor bench at that crossing,
-run again with the cascoded OTA (``signoff sim bench/crossings.toml sensor
---corner ff_hot_low_supply --samples 0 --at temp=85``), reads -0.10 C with the
-same CAL_DONE at 362.0 us, so the release still settles.
+frequency at fast, hot and 1.62 V is 14.80 kHz, just under the 15 kHz that the
+release is designed for (15.2 kHz with the plain output stage, 14.95 kHz with
+only the core and the OTA extracted). The sensor bench at that crossing reads
+-0.49 C with CAL_DONE at 362.0 us, so the release still settles.
 
 The calib bench first failed at every crossing with "no target code for corner",
 because its target codes were keyed by the sign-off corners' names. They are now
-keyed by process, and the calib row above is from that second run.
+keyed by process.
 
 The first headroom runs at the crossings put the OTA at the bench's fixed levels,
 VA at 0.79 V and OUT 0.9 V below VDD, which are ss_cold's at -40 C. Hot, VA is
