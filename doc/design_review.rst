@@ -132,8 +132,8 @@ test or run that covers it. Runs named here are benches of
        inner nodes of the A and B stacks extract at 16 to 29 fF (extraction
        of the CI run of commit 9f01037).
      - DRC and LVS of ``ptat_core`` (``signoff/ptat_core.toml``, with its row
-       k_ratio); ``loop`` on the extracted core at ss_cold and -40 C (row
-       phase_margin, 59.3 degrees in the CI run of commit 38edfcd).
+       k_ratio); ``loop`` on the extracted leaves at ss_cold and -40 C (row
+       phase_margin, 58.7 degrees in the CI run of commit 38fd1ae).
    * - CR1
      - The sensor and temperature benches stated a 2 kohm sampling gate, but
        the gate measured 0.47 kohm at tt and 0.66 V.
