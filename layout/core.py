@@ -1427,20 +1427,11 @@ COLUMN_GAP = 0.3
 SWITCH_TRACK_PITCH = 0.6
 
 
-def strap_shapes(child):
-    """Find a kit device unit's first-metal source, gate and drain shapes, left to right."""
-    index = child.layout().layer(*LAYERS["met1"])
-    boxes = sorted((shape.dbbox() for shape in child.shapes(index).each()), key=lambda box: box.center().x)
-    if len(boxes) != 3:
-        raise RuntimeError(f"{child.name}: expected three first-metal shapes, found {len(boxes)}")
-    return dict(zip(("source", "gate", "drain"), boxes))
-
-
 def riser_offset(shapes, terminal):
     """Place a terminal's riser, the source's and drain's outside the device's own strips."""
-    if terminal == "gate":
+    if terminal == "G":
         return 0.0
-    return shapes[terminal].center().x + (JOG if terminal == "drain" else -JOG)
+    return shapes[terminal].center().x + (JOG if terminal == "D" else -JOG)
 
 
 def draw_calsw(layout):
@@ -1449,21 +1440,21 @@ def draw_calsw(layout):
     cell = layout.create_cell("calsw")
 
     # set out the columns and the two rows
-    shapes = {kind: strap_shapes(units[kind]) for kind in kinds if kind != "cap"}
+    shapes = {kind: terminals(units[kind], None) for kind in kinds if kind != "cap"}
     columns = []
     x = 1.6
     for name, row, kind, drain, gate, source in CALSW_DEVICES:
         box = units[kind].dbbox()
-        half = max(box.right, shapes[kind]["drain"].center().x + JOG + RISER / 2)
+        half = max(box.right, shapes[kind]["D"].center().x + JOG + RISER / 2)
         x += half
         columns.append(x)
         x += half + COLUMN_GAP
     right_edge = x + 0.3
     n_y = 2.0
-    n_top = n_y + max(shapes[kind]["gate"].top for _, row, kind, *_ in CALSW_DEVICES if row == "n")
+    n_top = n_y + max(shapes[kind]["G"].top for _, row, kind, *_ in CALSW_DEVICES if row == "n")
     ends = {}
     for (name, row, kind, *nets), x in zip(CALSW_DEVICES, columns):
-        for terminal, net in zip(("drain", "gate", "source"), nets):
+        for terminal, net in zip(("D", "G", "S"), nets):
             if net not in ("VDD", "VSS"):
                 riser_x = x + riser_offset(shapes[kind], terminal)
                 left, right = ends.get(net, (riser_x, riser_x))
@@ -1497,12 +1488,12 @@ def draw_calsw(layout):
         y = n_y if row == "n" else p_y
         place(cell, units[kind], x, y)
         rail_y, inward = (vss_y, 1) if row == "n" else (vdd_y, -1)
-        for terminal, net in zip(("drain", "gate", "source"), nets):
+        for terminal, net in zip(("D", "G", "S"), nets):
             box = shapes[kind][terminal].moved(db.DVector(x, y))
             near = box.top if inward > 0 else box.bottom
             far = box.bottom if inward > 0 else box.top
             riser_x = x + riser_offset(shapes[kind], terminal)
-            if terminal == "gate":
+            if terminal == "G":
                 start = near
             elif net in ("VDD", "VSS"):
                 rect(cell, "met1", box.left, far, box.right, rail_y)
