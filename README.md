@@ -63,14 +63,14 @@ pin stops at VDD while EN is low.
 | K to A ratio of the drawn mirror bank (`signoff/ptat_core.toml`) | 2.97 to 3.03 | 3.0024 | ss_cold | extracted ptat_core | met |
 | R2/R1 of the drawn array less 8/3 (`signoff/ptat_res.toml`) | within 0.5 % | 0.018 % | ff_hot | extracted ptat_res | met |
 | OTA gain at the run output level (`signoff/ota.toml`) | at least 60 dB | 77.8 dB | ff_hot | extracted ota | met |
-| DAC's largest step error, no mismatch (`signoff/dac.toml`) | at most 0.5 LSB | 1.1e-7 LSB | ff_hot | extracted dac | met |
+| DAC's largest step error, no mismatch (`signoff/dac.toml`) | at most 0.5 LSB | 1.6e-7 LSB | ff_hot | extracted dac | met |
 | DAC's largest step error, 20 samples at tt (`signoff/dac.toml`) | at most 1 LSB | 0.71 LSB | tt sample 10 | extracted dac | met |
 | Comparator delay at 10 mV overdrive (`signoff/comparator.toml`) | at most 2 us | 1.72 us | ff_hot | extracted comparator | met |
 | Core current at which the start-up's kick releases (`signoff/startup.toml`) | 200 to 345 nA | 327.9 nA | ss_cold | extracted startup | met |
 | NB copy over IBIAS, drain at NB (`signoff/bias.toml`) | 0.495 to 0.505 | 0.49998 | ff_hot | extracted bias | met |
 | PG step from one preset pulse, OUT at PG (`signoff/calsw.toml`) | within 0.5 mV | 0.008 mV | ss_cold | extracted calsw | met |
 
-The DAC's step error without mismatch is about 1e-7 LSB, because every unit has its own switch
+The DAC's step error without mismatch is at most 1.6e-7 LSB, because every unit has its own switch
 pair, so the row checks the drawn array's wiring: with one D5 unit left open, by hand outside CI,
 it read 1.0 LSB. The comparator's delay at ff_hot is 1.03 us on the schematic and 1.72 us drawn,
 because of the wiring on its slow node X (4.9 fF). The start-up releases its kick at 275 nA at tt
