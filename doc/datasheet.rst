@@ -13,11 +13,12 @@ Using the sensor
 ----------------
 
 1. Supply VDD (1.62 to 1.98 V), a 100 kHz CLK and a 200 nA IBIAS from a pmos mirror output, with EN
-   low while VDD ramps.
+   low until VDD is in that range (Power-up).
 2. Raise EN. The sensor starts, calibrates and raises CAL_DONE 36 CLK cycles later (360 us).
 3. After CAL_DONE, reset your 5 pF sampling capacitor to 0 V and connect it to VPTAT for 20 us.
 4. Convert the reading with ``tsense.convert.temperature`` (``tsense/convert.py``, constants in
-   ``tsense/convert.json``).
+   ``tsense/convert.json``). If your ADC's reference is not good to about 0.2 %, scale the reading
+   first by a gain from one reading at 27 C (Reading VPTAT with the MCU's ADC).
 5. Lower EN to stop the sensor. Every node then sits at a rail or on a diode, so the sensor draws
    only leakage (1.5 nA at tt), and the next rising edge of EN calibrates again.
 
@@ -105,6 +106,18 @@ because the preset joins OUT to PG for only about 0.2 us at each trial edge.
 
 The figure above shows one calibration at tt with an offset aimed at code 45: OUT swings to either
 side of the held PG at each trial, and the code settles bit by bit (``doc/plot_calibration.py``).
+
+Power-up
+--------
+
+EN must rise only once VDD is within 1.62 to 1.98 V. The MCU's register reset keeps EN low while
+VDD ramps, so an EN driven from a register meets this rule without further care.
+
+If EN is high through a slow supply ramp (1 ms), the search runs while VDD is only 0.9 to 1.3 V,
+and CAL_DONE can rise with a wrong code. In the design review's run of such a ramp the reading
+was off by -20 C at ss_cold and +12.6 C at tt (Design review, DR23). The next enable, at full
+supply, calibrates correctly, so lowering and raising EN once recovers the part. This case lies
+outside the sensor's operating conditions, and no bench of the project runs it.
 
 Characteristics
 ---------------
