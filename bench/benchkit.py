@@ -73,7 +73,7 @@ def nodeset_line(start, vdd):
     return ".nodeset " + " ".join(f"v({name})={value:.6f}" for name, value in start.items())
 
 
-def analog_deck(corner, title, extra="", start=None):
+def analog_deck(corner, title, extra="", start=None, switch_node="PG"):
     vdd = corner.vdd
     logic = "\n".join(f"V{name.lower()} {name} 0 0" for name in LOGIC)
     nodesets = nodeset_line(start, vdd) if start is not None else ""
@@ -97,7 +97,7 @@ Vheld PGHELD 0 0.9
 Vhold HOLD 0 0
 Shold PGHELD PG HOLD 0 bench_switch
 
-X1 VDD 0 EN IBIAS VPTAT D5 D4 D3 D2 D1 D0 HALF CAL PRESET CMPEN COMP PG PG tsense_analog
+X1 VDD 0 EN IBIAS VPTAT D5 D4 D3 D2 D1 D0 HALF CAL PRESET CMPEN COMP PG {switch_node} tsense_analog
 {extra}
 {nodesets}
 .end
@@ -127,8 +127,10 @@ GATE_PROBE_MV = 1.0
 class AnalogBench:
     """One circuit, one mismatch draw, many operating points."""
 
-    def __init__(self, corner, title, acquisition=False):
+    def __init__(self, corner, title, acquisition=False, extra="", switch_node="PG"):
         self.acquisition = acquisition
+        self.extra = extra
+        self.switch_node = switch_node
         self.simulator = Simulator(log_path=corner.folder / f"{title}.ngspice.log")
         self.reload(corner, title)
 
@@ -137,9 +139,9 @@ class AnalogBench:
         self.corner = corner
         self.vdd = corner.vdd
         self.deck = corner.folder / f"{title}.sp"
-        extra = ""
+        extra = self.extra
         if self.acquisition:
-            extra = ACQUISITION.format(
+            extra += ACQUISITION.format(
                 vdd=corner.vdd, start=ACQUIRE_START, start_edge=ACQUIRE_START + 5e-9,
                 end=ACQUIRE_END, end_edge=ACQUIRE_END + 5e-9, reset=RESET_END,
                 reset_edge=RESET_END + 5e-9)
@@ -149,11 +151,11 @@ class AnalogBench:
         # passed through resistor voltages beyond 1e180 V, from where it can end on a false
         # point. Nodesets hold only in the first iterations, so every result is still the
         # circuit's own solution, to within reltol. Reloading the deck keeps the mismatch draw.
-        self.deck.write_text(analog_deck(corner, title, extra))
+        self.deck.write_text(analog_deck(corner, title, extra, switch_node=self.switch_node))
         self.simulator.load(self.deck)
         self.levels = {name: 0.0 for name in LOGIC}
         start = self.power_up()
-        self.deck.write_text(analog_deck(corner, title, extra, start))
+        self.deck.write_text(analog_deck(corner, title, extra, start, self.switch_node))
         self.simulator.load(self.deck)
         self.levels = {name: 0.0 for name in LOGIC}
 
