@@ -10,19 +10,19 @@ XMPP PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMPN PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, drives one NOR input
 
 * INP to VB in run
-XMRBN INP CALB VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, carries only gate current
+XMRBN INP CALB VB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, on at 0.79 V at ss_cold; l 0.3 clears the short-channel threshold rise
 XMRBP INP CAL VB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ balances the nfet's charge
 
 * INP to VA in calibration
-XMCAN INP CAL VA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, carries only gate current
+XMCAN INP CAL VA VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XMRBN
 XMCAP INP CALB VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ balances the nfet's charge
 
 * INN to VA, always on, matches the INP path
-XMNAN INN VDD VA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same size as the INP switches
+XMNAN INN VDD VA VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the INP switches
 XMNAP INN VSS VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same size as the INP switches
 
 * run switch, OUT to PG, long for low leakage while PG holds
-XMRN OUT CALB PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries only the OTA's output current
+XMRN OUT CALB PG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, well on at PG at every corner; leaks under 20 pA at ff_hot
 XMRP OUT CAL PG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ balances the nfet's charge
 
 * The preset switch closes for only 0.2 us after the rising edge of PRESET. While
@@ -49,6 +49,6 @@ XMBP PULSEB PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XMBN PULSEB PULSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, drives one switch gate
 
 * preset switch, OUT to PG for the pulse, long for low leakage while PG holds
-XMSN OUT PULSE PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ brings OUT within a few mV of PG in 0.1 us at ss_cold
+XMSN OUT PULSE PG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMRN, so OUT settles to PG well inside the pulse
 XMSP OUT PULSEB PG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ balances the nfet's charge
 .ends calsw
