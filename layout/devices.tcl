@@ -87,9 +87,10 @@ unit calsw_pswitch_unit pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
 unit calsw_plong_unit pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1
 unit calsw_pslow_unit pfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 0 botc 1
 unit calsw_nswitch_unit nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
-unit calsw_nlong_unit nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
 unit calsw_nslow_unit nfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
 unit calsw_nstarve_unit nfet_01v8 w 1 l 4 nf 1 guard 0 topc 1 botc 0
+unit calsw_nlvtswitch_unit nfet_01v8_lvt w 0.42 l 0.3 nf 1 guard 0 topc 1 botc 0
+unit calsw_nlvtlong_unit nfet_01v8_lvt w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
 unit calsw_cap_unit cap_mim_m3_1 w 2.5 l 2.5
 
 quit -noprompt
