@@ -10,7 +10,7 @@ XMPP PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMPN PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, drives one NOR input
 
 * INP to VB in run
-XMRBN INP CALB VB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, on at 0.79 V at ss_cold; l 0.3 clears the short-channel threshold rise
+XMRBN INP CALB VB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, 19 uS or more at 0.79 V at ss_cold, l 0.3 because the lvt threshold rises at l 0.15
 XMRBP INP CAL VB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ balances the nfet's charge
 
 * INP to VA in calibration
@@ -22,7 +22,7 @@ XMNAN INN VDD VA VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd
 XMNAP INN VSS VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same size as the INP switches
 
 * run switch, OUT to PG, long for low leakage while PG holds
-XMRN OUT CALB PG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, well on at PG at every corner; leaks under 20 pA at ff_hot
+XMRN OUT CALB PG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, well on at PG at every corner, leaks under 20 pA at ff_hot
 XMRP OUT CAL PG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ balances the nfet's charge
 
 * The preset switch closes for only 0.2 us after the rising edge of PRESET. While
