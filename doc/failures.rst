@@ -438,3 +438,47 @@ a grounded track shields its track in every row, which leaves 15.1, 4.3 and
 once more with every switch line's capacitance to ``gate`` removed from the
 extracted netlist, that trial gave 236 mV, so what coupling is left moves OUT
 by 8 mV.
+
+Loop margin set by the input switches in mismatch
+-------------------------------------------------
+
+The loop bench over 20 mismatch samples at ss_cold and -40 C (``signoff sim
+signoff/tsense.toml loop --corner ss_cold --samples 20``, the deck of commit
+fc4110c) gave a phase margin of 17.2 to 75.6 degrees, 58.7 without mismatch,
+against the specification's 55. A copy of the deck that changed only its
+control lines printed the phase of V(INP) against V(VB) at 20 kHz: the lag
+ran from 0.9 to 47.7 degrees over the same 20 samples, and the margin fell by
+about one degree for each degree of lag (sample 10: 47.7 degrees of lag, 17.2
+of margin). The OTA's input switches were minimum transmission gates of
+regular devices. At ss_cold they pass VA's 0.79 V with the nfet's gate drive
+of 0.83 V under its threshold with body effect and the pfet's 0.79 V under
+its own, so their conductance followed each draw's threshold exponentially
+(0.07 to 9 uS over 20 samples), and against the input pair's 0.6 pF of gate
+they set a pole anywhere from 10 kHz to 900 kHz. The run and preset switches
+between OUT and PG were near threshold as well, 3.8 uS at tt and -40 C, where
+PG sits at 0.95 V, and left OUT 0.28 mV short of PG at the end of a preset.
+
+The nfet half of the three input switches is now nfet_01v8_lvt of l 0.3,
+which conducts 19 to 32 uS at 0.79 V at ss_cold over 20 samples (l 0.15 gave
+as little as 3.2 uS, because the lvt threshold rises at its shortest length).
+The run and preset switches took lvt nfet halves of the same l 0.5, 20 to
+53 uS at every corner, which leak 18.5 pA at ff_hot against 5.7 pA before.
+The pfet halves stay regular, because an lvt pfet leaked about 14 nA at
+ff_hot. The phase lag of INP at 20 kHz at ss_cold is now 0.09 to 0.19
+degrees, and the margin over 20 samples is at least 77.5 degrees at every
+corner at -40 and 85 C on the redrawn extraction. held_gate_move at ff_hot
+moved from 1.8074 to 1.8096 mV and preset_step at ss_cold from 0.0079 to
+0.0081 mV, so the added leakage and charge are negligible.
+
+KLU in the sensor deck
+----------------------
+
+KLU made the sensor deck about 6 % faster at tt, but 5 of 20 mismatch samples
+at tt (``signoff sim signoff/tsense.toml sensor --corner tt --samples 20``)
+then stopped on "out of range for ^" in a res_xhigh_po body during the
+operating point of the run with EN low, which gmin stepping recovered and
+which voids a run. With ngspice's default solver the same 20 samples gave no
+such line, so the deck keeps it. The deck still sets xtrtol to the analog
+default of 7, because the XSPICE bridges otherwise cut trtol to 1; at tt the
+figures moved by at most 0.0005 C and 0.02 mV and the run took 30 % less
+time.
