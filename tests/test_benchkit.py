@@ -47,6 +47,8 @@ def make_corner(folder):
 def make_bench(folder, voltages):
     bench = object.__new__(AnalogBench)
     bench.acquisition = False
+    bench.extra = ""
+    bench.switch_node = "PG"
     bench.simulator = FakeSimulator(voltages)
     bench.corner = make_corner(folder)
     bench.vdd = VDD
@@ -138,3 +140,13 @@ def test_reload_starts_the_search_from_the_power_up(tmp_path):
     assert nodeset_line(LOOP, VDD) in second
     assert (tmp_path / "test.sp").read_text() == second
     assert set(bench.levels.values()) == {0.0}
+
+
+def test_loop_break_reaches_both_decks(tmp_path):
+    bench = make_bench(tmp_path, LOOP)
+    bench.extra = "Vinject PG PGSW DC 0 AC 1\n"
+    bench.switch_node = "PGSW"
+    bench.reload(bench.corner, "test")
+    for deck in bench.simulator.decks:
+        assert "CMPEN COMP PG PGSW tsense_analog" in deck
+        assert "Vinject PG PGSW DC 0 AC 1" in deck
