@@ -52,10 +52,11 @@ X1 VDD 0 EN CLK IBIAS VPTAT CAL_DONE tsense
 + v(x1.d0) v(x1.pg) v(x1.xanalog.out) v(x1.xanalog.va) v(x1.cal) v(x1.preset) v(x1.comp)
 
 .control
-* XSPICE gates cut trtol to 1 unless told otherwise. The analog default of 7 gave the same
-* figures within 0.0005 C and 0.02 mV at tt, in 30 % less time.
+* XSPICE gates cut trtol to 1 unless told otherwise. The analog default of 7 and a 1 us
+* step limit gave the same figures within 0.0005 C, 0.02 mV and 0.01 uA at tt, in a third
+* less time.
 set xtrtol=7
-tran 20n $&stop_time 0 200n
+tran 20n $&stop_time 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata sensor.txt v(cal_done) i(vramp) v(sup) v(cs) v(vptat) v(en) v(x1.d5) v(x1.d4) v(x1.d3) v(x1.d2) v(x1.d1) v(x1.d0) v(x1.pg) v(x1.xanalog.out) v(x1.xanalog.va) v(x1.cal) v(x1.preset) v(x1.comp)

@@ -482,3 +482,63 @@ such line, so the deck keeps it. The deck still sets xtrtol to the analog
 default of 7, because the XSPICE bridges otherwise cut trtol to 1; at tt the
 figures moved by at most 0.0005 C and 0.02 mV and the run took 30 % less
 time.
+
+Second kick during the start
+----------------------------
+
+Over 20 mismatch samples at ss_cold on the extracted leaves (``signoff sim
+signoff/tsense.toml sensor --corner ss_cold --samples 20``, commit fc4110c),
+three parts overshot PG during the start, so that the core current fell
+below the kick's release again, and the kick fired a second time at 44.6, 43.5
+and 49.7 us. The hold then caught PG up to 10 mV from where a part that kicked
+once holds it, the loop rang after the release, and the three parts read 0.46,
+0.20 and 1.16 C apart at their first and second enable with one code. The
+start-up now latches its kick off once ALIVE has first risen, until EN falls:
+KICK is ALIVE nor STARTED, and STARTED is KICK inverted, cleared by a pull-down
+on ENB that outweighs the latch's l 2 pmos.
+
+The latch alone made two parts worse. Run on the schematic at ss_cold with the
+old input switches, a part with little phase margin overshot until the core
+nearly stopped, and the second kick had been what pulled it back: without it,
+the loop took about 30 us to recover by itself, PG was still moving 67 mV a
+cycle at the hold, and the part read 2.13 and 8.40 C at its two enables. The
+latch therefore came in together with the input switches of "Loop margin set
+by the input switches in mismatch". With both, the same 20-sample run on the
+schematic kicked once in every part, PG moved at most 0.22 mV in the cycle
+before the hold (figure hold_settling_mv; up to 30.7 mV over 20 samples on
+the extracted leaves before either change), and every part read the same at
+both enables.
+
+The latch then cost the start its escape from a dead core. The clean-clone
+CI run of commit a53e51b ended every command bench's power-up, a transient
+from every node at VSS with EN already high, in the zero-current state (PG at
+VDD less 13 to 30 mV, VA at 0.12 to 0.16 V, in all 180 temperature runs): the
+latch was set in the first nanoseconds, the loop then fell through to zero
+current, and no kick followed. Every operating point of those benches then had
+to be found by gmin stepping, which failed in sample 12 at ss_cold (offset and
+temperature benches), so the run stopped with two rows unmeasured. A second
+sense leg on PG now watches for a dead core: LIVE falls under about 120 nA of
+core current, half the kick's release, and DEAD then clears the latch, so the
+kick fires again. Its sink was first w 0.42, l 20, with which the power-up from
+zero stopped on its first step ("timestep too small" at 1e-18 s, at Q1); at
+l 10 the power-up ends in the run state at ss_cold (PG 0.712 V, VA 0.794 V).
+
+The first release bench of the latched cell read 0.003 nA at tt and failed at
+ff_hot, because with EN high and ALIVE low the latch has two stable states and
+the DC sweep's operating point landed in the set one. Stepping EN inside the
+sweep did not help, since the sweep did not keep the latch's state from point
+to point. The bench now starts from nodesets on KICK and STARTED, which clear
+the latch, and reads 275.1, 327.9 and 234.1 nA as before.
+
+Shutdown current not in the kick path
+-------------------------------------
+
+The kick path is now opened by an nfet on EN at its top, and its inner nodes
+are held at VSS with EN low, so that no node of the start-up floats. The
+shutdown current at ff_hot moved only from 44.86 to 44.83 nA (sensor bench, no
+mismatch, extracted). A breakdown by device at ff_hot put 36.9 nA of it in the
+comparator's output pmos XMI2P (w 0.84, l 0.15), which is off with Q low and
+leaks drain to source at ff and 85 C, and about 2.7 nA in calsw. The start-up
+drew under 0.2 nA before the change as well. Every shutdown row holds (at most
+100 nA at every corner and 10 nA at tt); the comparator's output stage is left
+as it is and listed in ``signoff/pending``.

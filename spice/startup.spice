@@ -5,7 +5,7 @@
 
 * enable and hold inverters
 XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width; l 0.5 for a small crowbar current
-XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives five gates
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives six gates
 XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width, as the enable inverter
 XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives one gate
 
@@ -38,6 +38,18 @@ XMIT KICK STARTED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 XMLP STARTED KICK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l 2 so that the clear overpowers it
 XMLN STARTED KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width
 XMCL STARTED ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the latch with EN low, about ten times as strong as the latch pmos
+XMCD STARTED DEAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the latch for a dead core, as strong as XMCL
+
+* dead-core sense
+* A core that stops after it has started, for example from a start with every node
+* at VSS, would otherwise stay dead with the latch set. LIVE falls once the core
+* current is under about 120 nA, half the kick's release, and DEAD then clears the
+* latch so that the kick fires again.
+XMSL LIVE PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XMSN, 1/7 of a mirror unit
+XMSD LIVE NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 17 nA, a sixth of an NB unit; at l 20 the benches' power-up from zero stopped on its first step
+XMDL LIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ LIVE to VSS with EN low, as ALIVE
+XMXP DEAD LIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l 2 against crowbar current while LIVE moves slowly
+XMXN DEAD LIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same length as its pmos
 
 * kick path, about 3 uA from PG, off in hold and with EN low
 XMKE PG EN K0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width for low leakage with EN low; fully on in the kick, its gate at VDD
