@@ -25,8 +25,9 @@ Venable ENS 0 PWL(0 0 10u 0 10.005u {enable*vdd} {first_end+5u} {enable*vdd} {fi
 + {first_end+35u} 0 {first_end+35.005u} {enable*vdd})
 Renable ENS EN 1k
 
-* clock with 5 ns edges, 100 kHz unless a row slows it
-Vclock CLKS 0 PULSE(0 {vdd} 12u 5n 5n {clock_period/2-5n} {clock_period})
+* clock with 20 ns edges, 100 kHz unless a row slows it. Only the FSM's input bridge sees
+* it, and 5 ns edges gave the same figures in 12 % more time.
+Vclock CLKS 0 PULSE(0 {vdd} 12u 20n 20n {clock_period/2-20n} {clock_period})
 Rclock CLKS CLK 1k
 
 * bias current from the MCU's pmos mirror; its reference branch is not the IP's current

@@ -86,7 +86,7 @@ class Simulator:
         """
         printed = self.command(text)
         completed = [index for index, line in enumerate(printed)
-                     if re.search(r"(gmin|source) stepping completed", line)]
+                     if re.search(r"(gmin|[Ss]ource) stepping completed", line)]
         last = completed[-1] if completed else -1
         bad = [line for index, line in enumerate(printed) if _FAILURES.search(line)
                and not (index < last and _RECOVERABLE.search(line))]

@@ -17,10 +17,6 @@ Vvb VB 0 0.67
 Vpg VDD PG 0
 Vrun RUN 0 {vdrop}
 
-* Start with the kick latch cleared, as EN's rise leaves it. With EN high at the
-* operating point, the latch could settle either way.
-.nodeset v(xdut.kick)={vdd} v(xdut.started)=0
-
 * one core mirror unit on PG, its drain at 0.6 V
 XU1 U1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XU2 U2 PG U1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58

@@ -1278,25 +1278,19 @@ def draw_comparator(layout):
 
 
 # startup
-# The kick device is turned upright so that its 10 um width lies along the row.
+# The kick device is turned upright so that its 10 um width lies along the row, and the
+# kick inverter's gates face each other between the rows, which saves a track row.
 STARTUP_COLUMNS = [
     ([("XMEP", "logicp", "VDD", "EN", "ENB")], [("XMEN", "logicn", "VSS", "EN", "ENB")]),
     ([("XMHP", "logicp", "VDD", "HOLD", "HOLDB")], [("XMHN", "logicn", "VSS", "HOLD", "HOLDB")]),
     ([("XMPU", "pullup", "PG", "EN", "VDD")],
      [("XMDA", "logicn", "VA", "ENB", "VSS"), ("XMDB", "logicn", "VSS", "ENB", "VB")]),
-    ([("XMIP", "invp", "VDD", "ALIVE", "KI"), ("XMIS", "logicp", "KI", "STARTED", "KICK")],
-     [("XMDS", "logicn", "VSS", "ENB", "ALIVE"), ("XMIN", "invn", "VSS", "ALIVE", "KICK"),
-      ("XMIT", "logicn", "KICK", "STARTED", "VSS")]),
-    ([("XMLP", "invp", "VDD", "KICK", "STARTED")],
-     [("XMLN", "logicn", "VSS", "KICK", "STARTED"), ("XMCL", "logicn", "STARTED", "ENB", "VSS"),
-      ("XMDK", "logicn", "VSS", "ENB", "K2")]),
-    ([("XMSL", "sense", "LIVE", "PG", "VDD"), ("XMXP", "invp", "VDD", "LIVE", "DEAD")],
-     [("XMSD", "deadsink", "LIVE", "NB", "VSS"), ("XMDL", "logicn", "VSS", "ENB", "LIVE"),
-      ("XMXN", "invn", "VSS", "LIVE", "DEAD"), ("XMCD", "logicn", "STARTED", "DEAD", "VSS")]),
+    ([("XMIP", "invp", "VDD", "ALIVE", "KICK", "flipped")],
+     [("XMDS", "logicn", "VSS", "ENB", "ALIVE"), ("XMIN", "invn", "VSS", "ALIVE", "KICK", "flipped")]),
     ([("XMSN", "sense", "ALIVE", "PG", "VDD")],
-     [("XMSK", "sink", "ALIVE", "NB", "VSS"), ("XMKE", "logicn", "PG", "EN", "K0"),
-      ("XMK1", "switch", "K0", "KICK", "K1"), ("XMK2", "switch", "K1", "HOLDB", "K2"),
-      ("XMK3", "kick", "VSS", "NB", "K2", "upright")]),
+     [("XMSK", "sink", "ALIVE", "NB", "VSS"), ("XMDK", "logicn", "VSS", "ENB", "K2"),
+      ("XMKE", "logicn", "PG", "EN", "K0"), ("XMK1", "switch", "K0", "KICK", "K1"),
+      ("XMK2", "switch", "K1", "HOLDB", "K2"), ("XMK3", "kick", "VSS", "NB", "K2", "upright")]),
 ]
 
 

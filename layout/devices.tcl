@@ -75,7 +75,6 @@ unit startup_invp_unit pfet_01v8 w 0.42 l 2 nf 1 guard 0 topc 1 botc 0
 unit startup_invn_unit nfet_01v8 w 0.42 l 2 nf 1 guard 0 topc 0 botc 1
 unit startup_switch_unit nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 0 botc 1
 unit startup_kick_unit nfet_01v8 w 10 l 1 nf 1 guard 0 topc 0 botc 1
-unit startup_deadsink_unit nfet_01v8 w 0.42 l 10 nf 1 guard 0 topc 0 botc 1
 
 # bias
 unit bias_diode_unit nfet_01v8 w 1 l 4 nf 1 guard 0 topc 0 botc 1

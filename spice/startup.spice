@@ -5,7 +5,7 @@
 
 * enable and hold inverters
 XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width; l 0.5 for a small crowbar current
-XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives six gates
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives four gates
 XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width, as the enable inverter
 XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its pmos, drives one gate
 
@@ -17,7 +17,7 @@ XMDA VA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 XMDB VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the VA pull-down
 
 * ALIVE to VSS when disabled. Both of its devices are off then, and a floating ALIVE
-* settles near mid-supply, where the kick gate draws about 300 nA.
+* settles near mid-supply, where the kick inverter draws about 300 nA.
 XMDS ALIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, as the VA pull-down
 
 * core current sense, about 1/7 of a mirror unit
@@ -27,29 +27,9 @@ XMSN ALIVE PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd
 * silicon, where R1's temperature coefficient adds 17 %, so the kick stays off in run.
 XMSK ALIVE NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* kick latch
-* KICK is ALIVE nor STARTED, and STARTED latches once ALIVE has risen, until EN falls.
-* A core that overshoots during the start drops ALIVE again, and a second kick there
-* would leave PG off its run value at the hold.
-XMIP KI ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width; l 2 keeps the crowbar current small while ALIVE moves slowly
-XMIS KICK STARTED KI VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width
+* kick while the core is dead, long devices to keep the crowbar current small
+XMIP KICK ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width; l 2 keeps the crowbar current small while ALIVE moves slowly
 XMIN KICK ALIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same length as its pmos
-XMIT KICK STARTED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width
-XMLP STARTED KICK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l 2 so that the clear overpowers it
-XMLN STARTED KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum width
-XMCL STARTED ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the latch with EN low, about ten times as strong as the latch pmos
-XMCD STARTED DEAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the latch for a dead core, as strong as XMCL
-
-* dead-core sense
-* A core that stops after it has started, for example from a start with every node
-* at VSS, would otherwise stay dead with the latch set. LIVE falls once the core
-* current is under about 120 nA, half the kick's release, and DEAD then clears the
-* latch so that the kick fires again.
-XMSL LIVE PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XMSN, 1/7 of a mirror unit
-XMSD LIVE NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 17 nA, a sixth of an NB unit; at l 20 the benches' power-up from zero stopped on its first step
-XMDL LIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ LIVE to VSS with EN low, as ALIVE
-XMXP DEAD LIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l 2 against crowbar current while LIVE moves slowly
-XMXN DEAD LIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same length as its pmos
 
 * kick path, about 3 uA from PG, off in hold and with EN low
 XMKE PG EN K0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width for low leakage with EN low; fully on in the kick, its gate at VDD

@@ -50,9 +50,14 @@ def test_recovered_newton_messages_pass_and_others_fail(simulator, monkeypatch):
                  "Note: True gmin stepping completed"]
     monkeypatch.setattr(simulator, "command", lambda text: recovered)
     assert simulator.checked("op") == recovered
+    by_sources = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                  "Note: Starting source stepping", "Note: Source stepping completed"]
+    monkeypatch.setattr(simulator, "command", lambda text: by_sources)
+    assert simulator.checked("op") == by_sources
     for printed in (["Warning: singular matrix:  check nodes a and b"],
                     ["Note: Transient op started"],
                     ["Note: True gmin stepping completed", "Error: 2.5e+247, 2 out of range for ^"],
+                    ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed"],
                     ["Instance: a1 Message: d_cosim failed to load simulation binary x.so"]):
         monkeypatch.setattr(simulator, "command", lambda text, printed=printed: printed)
         with pytest.raises(SimulationError):
