@@ -24,7 +24,7 @@ Using the sensor
 
 The sampling gate in the benches is 2.0 kohm at tt and 27 C. VPTAT's own output resistance, about
 300 kohm, sets the settling of the 5 pF, so any gate up to about 20 kohm gives the same reading
-(crossings run, ``doc/crossings.rst``).
+(the crossings run, in the document Crossings, at commit 38fd1ae).
 
 Ports
 -----
@@ -84,7 +84,8 @@ A calibration runs after every rising edge of EN, counted in CLK cycles.
    * - Start
      - 6
      - EN is synchronised. The start-up circuit pulls PG down until the core carries about 280 nA
-       (234 to 328 nA over the corners), and the loop settles closed.
+       (234 to 328 nA over the corners), and the loop settles closed. With the loop's phase
+       margin of 77 degrees or more in every part, the kick fires once.
    * - Search
      - 24
      - PG holds its own value, the OTA inputs are shorted at VA and the comparator is on. Six bits,
@@ -122,7 +123,7 @@ outside the sensor's operating conditions, and no bench of the project runs it.
 Characteristics
 ---------------
 
-Every figure in this table is from the clean-clone CI run of commit 38fd1ae on 2026-12-25 (``bash
+Every figure in this table is from the clean-clone CI run of commit c208e2f on 2026-12-26 (``bash
 .ci/run``, which runs ``signoff run`` on ``signoff/tsense.toml`` and on the configuration of each
 drawn leaf), and every row there passed. The source column says what was simulated: "extracted"
 is all eight analog leaves from their capacitance-only extraction, with estimated wire loads on
@@ -142,17 +143,27 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Temperature error, untrimmed
      - -40, 27 and 85 C, three corners, 20 samples each
      - within 3 C
-     - -1.62 to 1.36 C
+     - -1.82 to 1.73 C
      - extracted
    * - Temperature error, whole circuit from power-up
      - tt, ss_cold, ff_hot, no mismatch
      - within 3 C
-     - -0.23 to 0.24 C
+     - -0.23 to 0.25 C
+     - extracted
+   * - Temperature error, whole circuit from power-up
+     - three corners, 20 samples each
+     - within 3 C
+     - -1.91 to 2.17 C
+     - extracted
+   * - Second reading less the first, after a 30 us disable
+     - three corners, 20 samples each
+     - within 0.1 C
+     - -0.0003 to 0.0001 C
      - extracted
    * - Temperature error after a 30 us disable
      - three corners
      - within 3 C
-     - -0.23 to 0.24 C
+     - -0.23 to 0.25 C
      - extracted
    * - Indicated-temperature shift, 1.62 to 1.98 V
      - 27 C, three corners
@@ -162,7 +173,7 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Residual offset after calibration
      - three corners, 20 samples each
      - within 0.5 mV
-     - -0.127 to 0.136 mV
+     - -0.155 to 0.150 mV
      - extracted
    * - Calibration code, transient less DC search
      - three corners, an offset mid-code and one a quarter LSB below a boundary
@@ -172,12 +183,17 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Held PG drift over the search
      - three corners
      - within 3 mV
-     - -2.07 to -1.20 mV
+     - -2.06 to -1.18 mV
      - extracted
    * - CAL_DONE after the start of a 10 us supply ramp
      - three corners
      - at most 400 us
      - 362.0 us
+     - extracted
+   * - CAL_DONE with the clock 5 % slow (95 kHz)
+     - three corners
+     - at most 400 us
+     - 380.4 us
      - extracted
    * - Supply current after calibration, IBIAS included
      - tt, 1.8 V, 27 C
@@ -187,17 +203,22 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Supply current with EN low
      - tt; three corners
      - at most 10 nA at tt, 100 nA at every corner
-     - 1.52 nA at tt; 1.30 to 44.9 nA
+     - 1.51 nA at tt; 1.29 to 44.8 nA
      - extracted
    * - Energy of one reading, EN to the end of the acquisition
      - tt; three corners
      - none
-     - 4.56 nJ at tt; 3.34 to 6.15 nJ
+     - 4.56 nJ at tt; 3.33 to 6.15 nJ
      - extracted
    * - Loop phase margin
      - -40 and 85 C, three corners
      - at least 55 degrees
-     - 58.7 to 84.4 degrees
+     - 78.6 to 84.4 degrees
+     - extracted
+   * - Loop phase margin
+     - -40 and 85 C, three corners, 20 samples each
+     - at least 55 degrees
+     - 77.2 to 84.7 degrees
      - extracted
    * - OTA input common-mode margin for 60 dB
      - ss, 1.62 V, -40 C
@@ -207,7 +228,7 @@ mismatch use 20 fixed-seed samples at each corner.
    * - Model less transistors, temperature error
      - tt, no mismatch, -40, 27 and 85 C
      - within 0.5 C
-     - 0.026 C
+     - 0.025 C
      - model and extracted
    * - Temperature error after a one-point trim at 27 C, three sigma
      - 200 model samples, each corner
@@ -296,9 +317,9 @@ indicated temperature, computed with the conversion's own constants. It is gener
      - 0.00 C
      - +0.09 C
 
-The worst untrimmed reading in Characteristics is -1.62 C, which leaves 1.38 C of the 3 C for the
-ADC. A gain and reference error within 0.2 % together with an offset within 1 mV costs at most
-1.17 C at 85 C (twice the 0.1 % row plus the 1 mV row), which fits. A reference specified to
+The worst untrimmed reading in Characteristics is 2.17 C (the whole circuit at ss_cold over 20
+samples), which leaves 0.83 C of the 3 C for the ADC. A gain and reference error within 0.1 % together with an offset within 1 mV costs at most
+0.81 C at 85 C (the 0.1 % row plus the 1 mV row), which fits. A reference specified to
 within 1 % costs up to 3.6 C at 85 C by itself, more than the whole limit, so an MCU with such a
 reference needs the one-point trim below whenever it reads VPTAT.
 
@@ -319,13 +340,19 @@ per mV of the opposite sign at 85 C, as the trimmed offset rows show.
 Stability
 ---------
 
-The loop is the OTA driving the mirror gates, with the core's VB and VA as its inputs. Its slowest
-point is ss_cold at -40 C, where the loop crosses unity at 30.3 kHz with 58.7 degrees of margin
-(``doc/plot_loop.py``, same run). Hot, the margin is 82 to 84 degrees, and the unity-gain frequency
-falls to 14.9 kHz at ff_hot, just under the 15 kHz that the release is designed for. The drawn
-DAC's wiring on the OTA's load nodes, 37 fF on each, costs 0.6 degrees of the margin at ss_cold
-(59.3 degrees with the DAC on its schematic, ``signoff sim signoff/tsense.toml loop --corner
-ss_cold``).
+The loop is the OTA driving the mirror gates, with the core's VB and VA as its inputs. Its least
+margin is at ss_cold and -40 C, where the loop crosses unity at 32.8 kHz with 78.6 degrees of
+margin (``doc/plot_loop.py``, same run). Hot, the margin is 82 to 84 degrees, and the unity-gain
+frequency falls to 14.9 kHz at ff_hot, just under the 15 kHz that the release is designed for.
+Over 20 mismatch samples at every corner, at -40 and 85 C, every part keeps 77.2 degrees or more.
+The OTA's input switches set that spread: each passes VA to the input pair's 0.6 pF of gate, and
+its nfet half is an lvt device, which conducts 19 uS or more at ss_cold in every part. With
+minimum regular switches, below threshold there, the margin had ranged from 17 to 76 degrees.
+
+.. image:: mismatch.png
+
+The figure above shows the phase margin of every sample, and both readings of the whole circuit
+over 20 samples at each corner (``doc/plot_mismatch.py``, same run).
 
 .. image:: loop_ss_cold.png
 
@@ -384,8 +411,8 @@ kit's KLayout deck with zero errors, matches its schematic in netgen, and meets 
      - pair side by side between dummies over its mirror load
      - delay at 10 mV overdrive at most 2 us
    * - ``startup``
-     - 46.6 x 15.5 um
-     - 722 um2
+     - 50.3 x 17.0 um
+     - 854 um2
      - pmos row over nmos row
      - kick released between 200 and 345 nA of core current
    * - ``bias``
@@ -394,12 +421,12 @@ kit's KLayout deck with zero errors, matches its schematic in netgen, and meets 
      - reference diode between two dummies
      - NB copy over IBIAS within 1 % of 0.5
    * - ``calsw``
-     - 61.5 x 8.9 um
-     - 545 um2
+     - 61.9 x 8.9 um
+     - 549 um2
      - pmos row over nmos row, the preset delay's MIM capacitor at the end
      - PG step from one preset pulse within 0.5 mV
 
-The leaves take 82,893 um2 in all, before the top level is drawn. The picture shows them at
+The leaves take 83,029 um2 in all, before the top level is drawn. The picture shows them at
 one scale (``layout/plot_leaves.py``).
 
 .. image:: leaves_layout.png
@@ -415,9 +442,11 @@ Limitations
 Note the following before you design the sensor in:
 
 - The supply current reaches 8.1 uA at ff, 1.98 V, 85 C, above the 8 uA that the specification
-  gives at tt only, and the current with EN low reaches 45 nA there.
+  gives at tt only, and the current with EN low reaches 45 nA there (35.6 to 55.4 nA over 20
+  samples), most of it the leakage of the comparator's output pmos.
 - The loop's unity-gain frequency is 14.9 kHz at ff, 85 C, just under the 15 kHz that the release
-  is designed for. Every whole-circuit figure is met there.
+  is designed for, and PG is still settling by 4 to 7 mV a cycle when the hold starts there. Every
+  whole-circuit figure is met there, and every part reads the same at its second enable.
 - The one-point trim is not a way to reach 1 C. The model gives about 1.45 C at three sigma after a
   trim at 27 C, because each enable's residual offset is new and the trim removes the pnp's
   saturation-current error at 27 C only.

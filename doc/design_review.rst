@@ -269,3 +269,71 @@ test or run that covers it. Runs named here are benches of
      - ``startup_release`` of ``signoff/startup.toml`` (row startup_release,
        200 to 345 nA, the upper bound 80 % of the cold run current in
        silicon), and ``sensor`` at every corner.
+   * - DR20
+     - No row ran the loop or the real sequence on a mismatched part. Over 20
+       samples at ss_cold and -40 C the loop's phase margin ran from 17.2 to
+       75.6 degrees, because the OTA's input switches pass VA below threshold
+       on both halves there. Over 20 whole-circuit samples at ss_cold, PG
+       overshot in the start, the kick fired again, PG was still moving by up
+       to 30.7 mV a cycle at the hold, and 3 parts read 0.20 to 1.16 C apart at
+       their first and second enable.
+     - high
+     - The input switches and the run and preset switches have lvt nfet
+       halves, on with 19 uS or more at every corner, and every part keeps 77
+       degrees or more. The second kick came from the ringing of a loop with
+       little margin, and no part of the runs below shows its mark now. A kick
+       latch was tried and
+       not kept (design failure "Second kick during the start"). CAL_DONE is
+       unchanged at 36 cycles. The loop bench starts its operating point from
+       a power-up transient, as the command benches do.
+     - ``loop`` over 20 samples at every corner at -40 and 85 C (project row
+       phase_margin_mismatch, at least 55 degrees: 77.2 to 84.7 degrees in the CI run of commit c208e2f, least at ss_cold, -40 C). ``sensor`` over 20
+       samples at every corner (project rows function_mismatch, within 3 C:
+       -1.91 to 2.17 C; reading_repeat, the second reading less the first within 0.1 C:
+       -0.0003 to 0.0001 C), and with the clock 5 % slow (project row startup_slow_clock,
+       at most 400 us: 380.4 us at every corner). ``sensor`` prints hold_settling_mv, PG's move
+       in the cycle before the hold (at most 0.75 mV at tt and 0.16 mV at ss_cold, and 4.3 to 6.5 mV at ff_hot, where the slower loop is still closing in).
+   * - DR21
+     - With EN low the kick path was armed, and only the w 10 kick device,
+       its gate on NB at VSS, held PG at VDD off VSS.
+     - medium
+     - An nfet on EN at the top of the kick path opens it with EN low, and the
+       path's inner node is held at VSS. The shutdown current at ff_hot was
+       not the kick path's: 36.9 of its 44.8 nA is the comparator's output
+       pmos (w 0.84, l 0.15), which leaks at ff and 85 C, and the row holds
+       (listed in ``signoff/pending``).
+     - ``sensor``'s run with EN low at every corner (rows
+       shutdown_current_typical and shutdown_current: 1.51 nA at tt, 1.29 to 44.8 nA over the corners, in the same run).
+   * - DR22
+     - The error budget stopped at the 5 pF, while an ADC reference good to
+       1 % alone costs 3.6 C at 85 C.
+     - medium
+     - The datasheet gives the cost of an ADC gain or reference error and of
+       an offset at -40, 27 and 85 C, and the one-point trim at 27 C that
+       removes a gain error.
+     - ``python3 -m tsense.convert --adc-table`` prints the datasheet's table;
+       ``tests/test_convert.py`` holds its known answers (0.1 % at 85 C costs
+       0.36 C, 1 mV costs 0.45 C).
+   * - DR23
+     - With EN high through a 1 ms supply ramp the search runs below 1.62 V
+       and CAL_DONE rises with a wrong code.
+     - low
+     - The datasheet's power-up rule: EN rises only once VDD is within 1.62
+       to 1.98 V, and the failing case with its recovery at the next enable.
+     - None: the case lies outside the operating conditions, and no bench
+       runs it. DR20's start covers a part whose core has not started.
+   * - DR24
+     - The calibration bench compares the transient's code with the DC
+       search's only without mismatch, because the two runs draw different
+       mismatch.
+     - low
+     - The whole circuit runs over mismatch.
+     - DR20's rows on ``sensor``; the README compares the DC benches' spread
+       with the whole circuit's.
+   * - DR25
+     - ``layout/core.py`` holds every leaf in 1,560 lines, and its compact
+       cells assign channel tracks by a left-edge search.
+     - low
+     - Not done yet. Each cell's drawing becomes its own file, with its
+       tracks placed by name, when the converter's leaves are drawn.
+     - None yet (listed in ``signoff/pending``).

@@ -488,55 +488,52 @@ Second kick during the start
 
 Over 20 mismatch samples at ss_cold on the extracted leaves (``signoff sim
 signoff/tsense.toml sensor --corner ss_cold --samples 20``, commit fc4110c),
-three parts overshot PG during the start, so that the core current fell
-below the kick's release again, and the kick fired a second time at 44.6, 43.5
-and 49.7 us. The hold then caught PG up to 10 mV from where a part that kicked
-once holds it, the loop rang after the release, and the three parts read 0.46,
-0.20 and 1.16 C apart at their first and second enable with one code. The
-start-up now latches its kick off once ALIVE has first risen, until EN falls:
-KICK is ALIVE nor STARTED, and STARTED is KICK inverted, cleared by a pull-down
-on ENB that outweighs the latch's l 2 pmos.
+three parts overshot PG during the start, so that the core current fell below
+the kick's release again, and the kick fired a second time at 44.6, 43.5 and
+49.7 us. The hold then caught PG up to 10 mV from where a part that kicked once
+holds it, the loop rang after the release, and the three parts read 0.46, 0.20
+and 1.16 C apart at their first and second enable with one code. The same run
+with the new sensor figures (commit a081ec4) showed PG still moving by up to
+30.7 mV in the cycle before the hold (figure hold_settling_mv).
 
-The latch alone made two parts worse. Run on the schematic at ss_cold with the
-old input switches, a part with little phase margin overshot until the core
-nearly stopped, and the second kick had been what pulled it back: without it,
-the loop took about 30 us to recover by itself, PG was still moving 67 mV a
-cycle at the hold, and the part read 2.13 and 8.40 C at its two enables. The
-latch therefore came in together with the input switches of "Loop margin set
-by the input switches in mismatch". With both, the same 20-sample run on the
-schematic kicked once in every part, PG moved at most 0.22 mV in the cycle
-before the hold (figure hold_settling_mv; up to 30.7 mV over 20 samples on
-the extracted leaves before either change), and every part read the same at
-both enables.
+The first attempt latched the kick off once ALIVE had first risen, until EN
+fell: KICK was ALIVE nor STARTED, and STARTED was KICK inverted, cleared by a
+pull-down on ENB. With the old input switches it made two parts worse on the
+schematic at ss_cold: a part with little phase margin overshot until the core
+nearly stopped, the second kick had been what pulled it back, and without it
+PG was still moving 67 mV a cycle at the hold and the part read 2.13 and 8.40 C
+at its two enables. With the new input switches (the entry above) the clean-
+clone CI run of commit a53e51b met both new whole-circuit rows at every corner,
+but every command bench's power-up, a transient from every node at VSS with EN
+already high, ended in the zero-current state (PG within 30 mV of VDD, VA at
+0.12 to 0.16 V, in all 180 temperature runs): the latch was set in the first
+nanoseconds, the loop then fell to zero current, and no kick followed. A core
+that stops after its start would stay dead in silicon in the same way. The
+second attempt added a dead-core sense, a second leg on PG whose output cleared
+the latch below about 120 nA of core current, which brought the power-ups back
+to the run state. Its CI run (commit fac2b75) stopped 7 of 180 temperature runs
+and 6 of 120 loop runs after source stepping, which the benches did not then
+accept as a recovery (a case-sensitive match on ngspice's "Source stepping
+completed", now mended), and the latch left a node between two off pmos in run
+and a second state at DC.
 
-The latch then cost the start its escape from a dead core. The clean-clone
-CI run of commit a53e51b ended every command bench's power-up, a transient
-from every node at VSS with EN already high, in the zero-current state (PG at
-VDD less 13 to 30 mV, VA at 0.12 to 0.16 V, in all 180 temperature runs): the
-latch was set in the first nanoseconds, the loop then fell through to zero
-current, and no kick followed. Every operating point of those benches then had
-to be found by gmin stepping, which failed in sample 12 at ss_cold (offset and
-temperature benches), so the run stopped with two rows unmeasured. A second
-sense leg on PG now watches for a dead core: LIVE falls under about 120 nA of
-core current, half the kick's release, and DEAD then clears the latch, so the
-kick fires again. Its sink was first w 0.42, l 20, with which the power-up from
-zero stopped on its first step ("timestep too small" at 1e-18 s, at Q1); at
-l 10 the power-up ends in the run state at ss_cold (PG 0.712 V, VA 0.794 V).
-
-The first release bench of the latched cell read 0.003 nA at tt and failed at
-ff_hot, because with EN high and ALIVE low the latch has two stable states and
-the DC sweep's operating point landed in the set one. Stepping EN inside the
-sweep did not help, since the sweep did not keep the latch's state from point
-to point. The bench now starts from nodesets on KICK and STARTED, which clear
-the latch, and reads 275.1, 327.9 and 234.1 nA as before.
+Neither was kept. The second kick came from the ringing of a loop with little
+phase margin, and with the new input switches every part has 77 degrees or
+more. With the plain kick inverter and those switches, the 20 parts at ss_cold
+on the extracted leaves each held PG moving at most 0.16 mV in the cycle before
+the hold and read exactly the same at both enables (commit c208e2f,
+``signoff sim signoff/tsense.toml sensor --corner ss_cold --samples 20``). The
+start-up keeps its inverter, which restarts a core that stops at any time, and
+the whole-circuit rows over 20 samples at every corner (function_mismatch and
+reading_repeat) guard the settled hold.
 
 Shutdown current not in the kick path
 -------------------------------------
 
 The kick path is now opened by an nfet on EN at its top, and its inner nodes
-are held at VSS with EN low, so that no node of the start-up floats. The
-shutdown current at ff_hot moved only from 44.86 to 44.83 nA (sensor bench, no
-mismatch, extracted). A breakdown by device at ff_hot put 36.9 nA of it in the
+are held at VSS with EN low, so that no node of the start-up floats. With the
+kick latch of the entry above the shutdown current at ff_hot moved only from
+44.86 to 44.83 nA (sensor bench, no mismatch, extracted). A breakdown by device at ff_hot put 36.9 nA of it in the
 comparator's output pmos XMI2P (w 0.84, l 0.15), which is off with Q low and
 leaks drain to source at ff and 85 C, and about 2.7 nA in calsw. The start-up
 drew under 0.2 nA before the change as well. Every shutdown row holds (at most

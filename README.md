@@ -22,38 +22,43 @@ closed with the offset nulled and CAL_DONE rises. No part-specific trim is store
 ## Results
 
 Every figure below is from the clean-clone CI run (`bash .ci/run`, which calls `make test`) of
-commit 38fd1ae on 2026-12-25, in which `signoff run` gave SIGNOFF PASS on all nine configurations
+commit c208e2f on 2026-12-26, in which `signoff run` gave SIGNOFF PASS on all nine configurations
 (`signoff/tsense.toml` and one for each drawn leaf). Corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows with samples use 20
 fixed-seed mismatch samples at each corner. In that run every analog bench simulated all eight
 analog leaves (`ptat_core`, `ptat_res`, `ota`, `dac`, `comparator`, `startup`, `bias`, `calsw`)
 from their extraction, capacitance only, which the source column calls "extracted leaves". The
 estimated wire loads sit on the nets between the leaves and stay until the top level is drawn, and
-the FSM's interface buffers are the kit's standard cells from their SPICE netlist. Every bench
+the FSM's interface buffers are the kit's standard cells from their SPICE netlist, which is why
+`signoff` reports the whole-circuit rows as met "on the schematic". Every bench
 feeds IBIAS from a 1:1 pmos mirror of kit devices (`bench/mcu_bias.spice`), as an MCU does, so the
 pin stops at VDD while EN is low.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature error, whole circuit from power-up, typical | within 3 C | -0.024 C | tt | extracted leaves | met |
-| Temperature error, whole circuit from power-up | within 3 C | 0.239 C | ss_cold | extracted leaves | met |
+| Temperature error, whole circuit from power-up, typical | within 3 C | -0.023 C | tt | extracted leaves | met |
+| Temperature error, whole circuit from power-up | within 3 C | 0.246 C | ss_cold | extracted leaves | met |
+| Temperature error, whole circuit from power-up, 20 samples (project row) | within 3 C | 2.17 C | ss_cold sample 5 | extracted leaves | met |
+| Second reading less the first, whole circuit, 20 samples (project row) | within 0.1 C | -0.0003 C | ff_hot sample 19 | extracted leaves | met |
 | CAL_DONE after the start of a 10 us supply ramp | at most 400 us | 362.0 us | every corner | extracted leaves | met |
-| Temperature error after a 30 us disable (project row) | within 3 C | 0.239 C | ss_cold | extracted leaves | met |
+| CAL_DONE with the clock 5 % slow, 95 kHz (project row) | at most 400 us | 380.4 us | every corner | extracted leaves | met |
+| Temperature error after a 30 us disable (project row) | within 3 C | 0.246 C | ss_cold | extracted leaves | met |
 | Code after a 30 us disable less the first code (project row) | within 1 LSB | 0 | every corner | extracted leaves | met |
-| PG drift over the search (project row) | within 3 mV | -2.07 mV | ff_hot | extracted leaves | met |
+| PG drift over the search (project row) | within 3 mV | -2.06 mV | ff_hot | extracted leaves | met |
 | Largest PG move in the calibration transient (project row) | at most 3 mV | 1.81 mV | ff_hot | extracted leaves | met |
 | Supply current after calibration | at most 8 uA | 6.48 uA | tt | extracted leaves | met |
 | Supply current, stretch | at most 4 uA | 6.48 uA | tt | extracted leaves | missed (stretch) |
-| Supply current with EN low, typical (project row) | at most 10 nA | 1.52 nA | tt | extracted leaves | met |
-| Supply current with EN low (project row) | at most 100 nA | 44.9 nA | ff_hot | extracted leaves | met |
-| Residual OTA offset, DC search | within 0.5 mV | 0.136 mV | ff_hot sample 20 | extracted leaves | met |
+| Supply current with EN low, typical (project row) | at most 10 nA | 1.51 nA | tt | extracted leaves | met |
+| Supply current with EN low (project row) | at most 100 nA | 44.8 nA | ff_hot | extracted leaves | met |
+| Residual OTA offset, DC search | within 0.5 mV | -0.155 mV | ff_hot sample 8 | extracted leaves | met |
 | Calibration transient code less DC code | 0 | 0 | every corner | extracted leaves | met |
 | Calibration code less DC code, offset a quarter LSB below a boundary (project row) | 0 | 0 | every corner | extracted leaves | met |
-| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | -1.62 C | ss_cold, 85 C, sample 16 | extracted leaves | met |
+| Temperature error at -40, 27 and 85 C, untrimmed | within 3 C | -1.82 C | ff_hot, -40 C, sample 12 | extracted leaves | met |
 | Indicated-temperature shift, 1.62 V to 1.98 V | within 1.5 C | 0.190 C | ff_hot | extracted leaves | met |
-| Loop phase margin at -40 and 85 C | at least 55 deg | 58.7 deg | ss_cold, -40 C | extracted leaves | met |
+| Loop phase margin at -40 and 85 C | at least 55 deg | 78.6 deg | ss_cold, -40 C | extracted leaves | met |
+| Loop phase margin at -40 and 85 C, 20 samples (project row) | at least 55 deg | 77.2 deg | ss_cold, -40 C, sample 11 | extracted leaves | met |
 | OTA input common-mode margin | at least 0 mV | 430 mV | ss_cold | extracted ota | met |
-| Model less transistors, temperature error at typical | within 0.5 C | 0.026 C | tt | model and extracted leaves | met |
+| Model less transistors, temperature error at typical | within 0.5 C | 0.025 C | tt | model and extracted leaves | met |
 | Temperature error after a one-point trim at 27 C, three sigma | at most 1 C | 1.47 C | tt | model | missed (stretch) |
 | Failures in the logic bench | 0 | 0 | RTL | RTL in Verilator | met |
 | Unknown outputs after reset | 0 | 0 | RTL | RTL in Icarus | met |
@@ -81,13 +86,16 @@ corners, and every whole-circuit row simulates that.
 The supply current with EN low is taken from a second transient of the sensor bench, at full
 supply with EN held low, which starts from the disabled operating point, so a node that floats with
 EN low has settled by leakage there. The same bench prints the energy of one reading, from EN to
-the end of the acquisition: 4.56 nJ at tt (3.34 nJ at ss_cold, 6.15 nJ at ff_hot).
+the end of the acquisition: 4.56 nJ at tt (3.33 nJ at ss_cold, 6.15 nJ at ff_hot).
 
 The loop's phase margin at ss_cold and -40 C reads the same from its Bode plot
 (`doc/loop_ss_cold.png`, drawn by `doc/plot_loop.py` from that run's loop bench): the gain crosses
-0 dB at 30.3 kHz. At ff_hot and 85 C the unity-gain frequency is 14.9 kHz, just under the 15 kHz
-that the release is designed for, and the release still settles there (`signoff/pending` lists it
-as loop_ugf_crossing).
+0 dB at 32.8 kHz with 78.6 degrees of margin. At ff_hot and 85 C the unity-gain frequency is
+14.9 kHz (14.0 to 16.6 kHz over the 20 samples), just under the 15 kHz that the release is
+designed for, and the release still settles there (`signoff/pending` lists it as
+loop_ugf_crossing). The loop bench is a command bench: like the DC benches, it starts its
+operating point from the voltages that a 50 us power-up transient leaves on the loop's nets, so
+no sample's point depends on gmin stepping, and it then injects at the run switch.
 
 The temperature rows use the conversion in `tsense/convert.json`, fitted by `bench/fit_convert.py`
 at tt without mismatch on the schematic (the file names its run). It was fitted again after the
@@ -107,20 +115,50 @@ not repeated.
 
 | Corner | Temperature | Extracted leaves, 20 samples | Model, 200 samples |
 |---|---|---|---|
-| tt | -40 C | 0.60 C | 0.63 C |
-| tt | 27 C | 0.68 C | 0.68 C |
-| tt | 85 C | 0.59 C | 0.76 C |
-| ss_cold | -40 C | 0.75 C | 0.71 C |
-| ss_cold | 27 C | 0.67 C | 0.70 C |
-| ss_cold | 85 C | 0.74 C | 0.74 C |
-| ff_hot | -40 C | 0.51 C | 0.59 C |
-| ff_hot | 27 C | 0.46 C | 0.60 C |
-| ff_hot | 85 C | 0.56 C | 0.70 C |
+| tt | -40 C | 0.69 C | 0.63 C |
+| tt | 27 C | 0.62 C | 0.68 C |
+| tt | 85 C | 0.70 C | 0.76 C |
+| ss_cold | -40 C | 0.71 C | 0.71 C |
+| ss_cold | 27 C | 0.78 C | 0.70 C |
+| ss_cold | 85 C | 0.89 C | 0.74 C |
+| ff_hot | -40 C | 0.63 C | 0.59 C |
+| ff_hot | 27 C | 0.60 C | 0.60 C |
+| ff_hot | 85 C | 0.74 C | 0.70 C |
 
-The worst single sample on the extraction is -1.62 C, at ss_cold, 85 C, sample 16. The extracted
+The worst single sample on the extraction is -1.82 C, at ff_hot, -40 C, sample 12. The extracted
 netlists are flat and renumbered, so they draw different mismatch from the schematic under the
-same seed: a sample's number names a draw of that run, not a part, and the worst sample moved from
-ss_cold, -40 C, sample 19 (2.22 C) when six more leaves were extracted.
+same seed: a sample's number names a draw of that run, not a part. The worst sample moved from
+ss_cold, 85 C, sample 16 (-1.62 C) when the input switches of `calsw` became lvt devices, which
+changed every later draw.
+
+### Whole circuit over mismatch
+
+The sensor bench runs the whole circuit from the supply ramp through two readings over 20 samples
+at each corner (rows function_mismatch and reading_repeat), and the loop bench takes its phase
+margin over 20 samples at each corner at -40 and 85 C (row phase_margin_mismatch). In every part
+the second reading equals the first within 0.0003 C, and PG moves by at most 0.75 mV in the cycle
+before the hold at tt and 0.16 mV at ss_cold (figure hold_settling_mv; a part whose kick fired
+twice moved it by up to 30.7 mV before the input switches were mended). At ff_hot the loop,
+at 14.9 kHz, is still closing in on its point when the hold starts, by 4.3 to 6.5 mV a cycle; the
+search then nulls the offset about the held value, and the second reading still equals the first.
+
+A run can't share its mismatch draws with another bench's, so the benches that start from a DC
+point agree with the whole circuit in spread, not sample by sample. From the CI run above:
+
+| Corner | Whole circuit, error at its own temperature, 20 samples | temperature bench, same temperature, 20 samples | Codes, whole circuit | Codes, offset bench |
+|---|---|---|---|---|
+| tt, 27 C | -1.91 to 1.34 C, mean -0.18, sigma 0.81 C | -1.25 to 0.88 C, mean -0.44, sigma 0.62 C | 19 to 38, sigma 5.8 | 21 to 37, sigma 4.9 |
+| ss_cold, -40 C | -1.14 to 2.17 C, mean 0.23, sigma 0.81 C | -1.16 to 1.36 C, mean 0.18, sigma 0.71 C | 15 to 41, sigma 7.7 | 17 to 39, sigma 6.4 |
+| ff_hot, 85 C | -1.61 to 1.23 C, mean -0.23, sigma 0.77 C | -1.28 to 1.05 C, mean -0.29, sigma 0.74 C | 21 to 36, sigma 4.4 | 22 to 36, sigma 3.9 |
+
+The sigmas agree within 0.19 C and the means within 0.26 C, which is what 20 draws resolve (the
+sigma of a 20-sample sigma is about 16 %), and the code spreads agree within 1.3 codes. Without
+mismatch, where both see the same part, the whole circuit reads -0.023, 0.246 and -0.233 C at tt,
+ss_cold and ff_hot, and the calibration bench's transient holds the DC search's code at every
+corner (row calibration_code). The loop bench's phase margin from its DC point agrees with what
+the whole circuit shows: no part rings after the release or reads differently at its second
+enable. `doc/mismatch.png` (drawn by `doc/plot_mismatch.py` from the same run) shows every
+sample's phase margin and both readings.
 
 ## Model
 
@@ -159,7 +197,7 @@ unit draws, against the 0.084 % of the plan, and the total of the 200 samples is
 the plan's 0.75 C (0.74 C at ss_cold, 0.70 C at ff_hot, all at 85 C). A resistor unit spreads by
 0.083 % in that run's 40 draws, where the two-strip unit's area predicts 0.093 %; the CI run of
 commit 38edfcd drew 0.112 %, and 40 draws resolve a spread only to about 11 %. The model agrees
-with the whole circuit within 0.026 C at tt (0.088 C at ss_cold and 0.011 C at ff_hot). A one-point trim leaves 1.44 to 1.47 C at three sigma, so the stretch row
+with the whole circuit within 0.025 C at tt (0.087 C at ss_cold and 0.011 C at ff_hot). A one-point trim leaves 1.44 to 1.47 C at three sigma, so the stretch row
 stays unmet. The resolution, from .noise of the closed loop with the sampling gate and the 5 pF
 in the deck over 1 Hz to 100 MHz, is 0.11 C rms; it is an estimate, because ngspice has no periodic noise analysis.
 The log of that run shows that a res_xhigh_po unit makes only 2.7 % of its thermal noise in
@@ -209,6 +247,11 @@ hand-written. `make convert` fits the conversion again after a change to the cor
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI (results in `doc/crossings.rst`).
 
+`python3 -m tsense.convert VPTAT` converts one reading, and `python3 -m tsense.convert
+--adc-table` prints what an ADC's gain, reference and offset errors cost in degrees, the table of
+the datasheet's section on reading VPTAT with the MCU's ADC. `python3 doc/bench_times.py` prints
+each bench's runs, wall time and CPU time from the last `signoff run`'s folders.
+
 ## Layout
 
 `layout/core.py` is one klayout.db script that places the kit's devices and draws the metal between
@@ -223,12 +266,13 @@ MOSFET, resistor and capacitor units, and the pnp is the kit's fixed cell. The G
 | `ota` | input pair as A B B A A B B A fingers with a dummy at each end, tail row below; output mirror upright as M S S M beside the pair with the nmos cascode and its bias above it, all in one substrate ring; lvt loads and their 1:3 copies interdigitated, pmos cascodes below them and their bias beside them | 75.0 x 30.0 um | 0.26 pF |
 | `dac` | 100 unit places in a 5x20 array of upright units, point-symmetric, so every bit's units have their centroid at the centre (D0 and the fixed unit mirror each other); the half cell and the fixed half as a cross-coupled quad in the middle; the 30 reference units spread through the array; a ring of 56 dummy units; each unit with its own switch pair, the TRIMP switch at its drain end and the TRIMN switch at its source end, so TRIMP and TRIMN run in separate third-metal gaps and never side by side; the units' gate line on a spine of its own beyond TRIMP's and shielded by a grounded track in every row; inverters and the bias copy in a band above | 89.8 x 109.5 um | 0.96 pF, 37 fF of it on each of TRIMP and TRIMN |
 | `comparator` | lvt pair side by side between two dummies over its nmos mirror load, tail and its reference beside it, the slow node X on a short spine to the first inverter | 38.1 x 15.0 um | 0.08 pF |
-| `startup` | pmos row (enable logic, PG pull-up, kick inverter, current sense) over an nmos row (pull-downs, sense sink, kick path with the 10 um kick device turned along the row) | 46.6 x 15.5 um | 0.10 pF |
+| `startup` | pmos row (enable logic, PG pull-up, kick inverter, current sense) over an nmos row (pull-downs, sense sink, kick path from its EN switch down to the 10 um kick device turned along the row) | 50.3 x 17.0 um | 0.12 pF |
 | `bias` | reference diode as dummy, MD1, MD2, dummy in one row with the input switch and the NB pull-down, the enable inverter's pmos in its own well | 29.6 x 9.9 um | 0.02 pF |
-| `calsw` | pmos row over nmos row, no two devices in one column, every net on a second-metal track in the channel between the rows; the preset delay's MIM capacitor at the end | 61.5 x 8.9 um | 0.07 pF |
+| `calsw` | pmos row over nmos row, no two devices in one column, every net on a second-metal track in the channel between the rows; the preset delay's MIM capacitor at the end | 61.9 x 8.9 um | 0.07 pF |
 
 The sizes come from `make layout` and the wiring capacitance is the sum of the capacitors in
-`signoff extract signoff/CELL.toml CELL`, both at commit 38fd1ae. The estimated wire loads in
+`signoff extract signoff/CELL.toml CELL`, both at commit 38fd1ae, and for `startup` and `calsw`
+at commit c208e2f. The estimated wire loads in
 `spice/tsense_analog.spice` sit on nets between the leaves, which no leaf contains, so they stay
 until the top level is drawn. Each leaf has its own configuration of kind analog,
 `signoff/CELL.toml`, which requires zero DRC errors in Magic's full rules and the kit's KLayout
@@ -251,40 +295,43 @@ line").
 
 ## Benches
 
-| Bench | Kind | What it runs | Runs in CI | Time in CI |
-|---|---|---|---|---|
-| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading; then 40 us at full supply with EN low | 3 | 85 s |
-| offset | command | six-code DC search as the FSM walks it | 60 | 92 s |
-| calib | command | DC search and the FSM's transient on two known offsets | 3 | 82 s |
-| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 361 s |
-| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 33 s |
-| loop | deck | Middlebrook's double injection at the run switch | 6 | 14 s |
-| headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 7 s |
-| model | command | unit runs, mismatch draws, noise and whole-circuit search, then the model | 3 | 235 s |
-| logic | command | Verilator bench and Icarus reset test of the FSM | 1 | 7 s |
-| flow | command | stock OpenROAD flow of the FSM, then its timing | 1 | 71 s |
-| mirror_ratio | deck | drawn ptat_core alone: K to A and B to A current ratios | 3 | under 1 s |
-| res_ratio | deck | drawn ptat_res alone: R1 at 0.75 uA, R2 at 2.25 uA | 3 | under 1 s |
-| headroom (ota) | deck | drawn ota alone, as headroom, at each corner's run levels | 3 | 9 s |
-| dac_steps | deck | drawn dac alone: the 64 codes and the half cell, trim outputs at the loop's levels | 23 | 11 s |
-| comparator_delay | deck | drawn comparator alone: 10 mV steps past REF at PG's run level, both ways | 3 | 2 s |
-| startup_release | deck | drawn startup alone with one core mirror unit: PG swept down from VDD | 3 | 2 s |
-| bias_mirror | deck | drawn bias alone: one NB unit copy against IBIAS from the MCU's mirror | 3 | under 1 s |
-| preset_step | deck | drawn calsw alone: one preset pulse with OUT at PG, then with OUT from VSS | 3 | 2 s |
+| Bench | Kind | What it runs | Runs in CI | Wall time | CPU time |
+|---|---|---|---|---|---|
+| sensor | deck | whole circuit with the FSM from a 10 us ramp, a reading, a 30 us disable, a second reading; then 40 us at full supply with EN low | 66 | 1704 s | 8747 s |
+| offset | command | six-code DC search as the FSM walks it | 60 | 63 s | 361 s |
+| calib | command | DC search and the FSM's transient on two known offsets | 3 | 75 s | 205 s |
+| temperature | command | DC search, then a 20 us acquisition onto 5 pF | 180 | 308 s | 2187 s |
+| supply_shift | command | calibration and reading at 1.62 V and at 1.98 V | 3 | 34 s | 94 s |
+| loop | command | Middlebrook's double injection at the run switch, from the power-up's operating point | 126 | 171 s | 685 s |
+| headroom | deck | OTA alone at the loop's run levels: gain and a common-mode sweep | 1 | 6 s | 6 s |
+| model | command | unit runs, mismatch draws, noise and whole-circuit search, then the model | 3 | 249 s | 647 s |
+| logic | command | Verilator bench and Icarus reset test of the FSM | 1 | 8 s | 8 s |
+| flow | command | stock OpenROAD flow of the FSM, then its timing | 1 | 63 s | 63 s |
+| mirror_ratio | deck | drawn ptat_core alone: K to A and B to A current ratios | 3 | under 1 s | 1 s |
+| res_ratio | deck | drawn ptat_res alone: R1 at 0.75 uA, R2 at 2.25 uA | 3 | under 1 s | under 1 s |
+| headroom (ota) | deck | drawn ota alone, as headroom, at each corner's run levels | 3 | 5 s | 13 s |
+| dac_steps | deck | drawn dac alone: the 64 codes and the half cell, trim outputs at the loop's levels | 23 | 8 s | 65 s |
+| comparator_delay | deck | drawn comparator alone: 10 mV steps past REF at PG's run level, both ways | 3 | 1 s | 3 s |
+| startup_release | deck | drawn startup alone with one core mirror unit: PG swept down from VDD | 3 | 1 s | 2 s |
+| bias_mirror | deck | drawn bias alone: one NB unit copy against IBIAS from the MCU's mirror | 3 | under 1 s | under 1 s |
+| preset_step | deck | drawn calsw alone: one preset pulse with OUT at PG, then with OUT from VSS | 3 | 1 s | 3 s |
 
 Every analog bench above runs on the extracted leaves. The figures of dac_steps,
 comparator_delay and startup_release come from `bench/cell_figures.py`, which reads the tables
-that the decks write and has its own tests. The command benches start every operating
-point from the voltages that a 50 us transient from power-up leaves on the loop's nets, because
-from fixed nodesets ngspice's gmin stepping failed in nearly every sample at ff_hot and -40 C
-(design failure "Gmin stepping in the DC search at ff_hot, -40 C"). Each time is the span between
-the first and last file that the bench wrote in the clean-clone CI run of commit 38fd1ae on
-2026-12-25 (8 cores), where the benches share the cores, so the times overlap. In that run the
-spec check of `signoff/tsense.toml` took 689 s and its three planted faults 257 s, and the eight
-leaves' configurations with DRC, LVS, extraction, their rows and the layout fault took 90 s
-together. The whole `.ci/run` took 16 minutes 57 seconds. With six more leaves extracted, and the
-DAC's dummy units and per-unit nodes, the temperature bench took 361 s against 229 s in the run of
-commit 38edfcd, which simulated only the core and the OTA from their extraction.
+that the decks write and has its own tests. The command benches and the loop bench start every
+operating point from the voltages that a 50 us transient from power-up leaves on the loop's nets,
+because from fixed nodesets ngspice's gmin stepping failed in nearly every sample at ff_hot and
+-40 C (design failure "Gmin stepping in the DC search at ff_hot, -40 C").
+
+The times are from the clean-clone CI run of commit c208e2f on 2026-12-26 (8 cores), printed by
+`python3 doc/bench_times.py` in its build folder. A bench's wall time runs from the first file
+that it wrote to the last, and the benches share the cores, so the wall times overlap. Its CPU
+time is the sum of its runs' spans, each run being one single-threaded simulator process. In that
+run the sign-off of `signoff/tsense.toml` took 1708 s for its rows and 436 s for its three planted
+faults, and the eight leaves' configurations took about 60 s together. The whole `.ci/run` took
+36 minutes 32 seconds and 201 minutes of CPU (user and system time), over the project's aim of
+30 minutes and 180 minutes (listed in `signoff/pending`). The sensor bench's 60 runs over mismatch
+cost most of it: a sensor run took 133 s on average with eight runs sharing the machine, against about 35 s alone.
 
 The documents in `doc/` cover the design review (`doc/design_review.rst`), the design failures met on
 the way (`doc/failures.rst`), the crossings (`doc/crossings.rst`) and the datasheet
