@@ -52,12 +52,14 @@ crossings: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off the whole sensor and each drawn cell
+# Sign off the whole sensor and each drawn cell. The sensor's runs slow down about fourfold when
+# every core runs one (133 s against 35 s on 8 cores), so the sign-off takes half the cores.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 2 )))
 CONFIGS := $(CONFIG) signoff/ptat_core.toml signoff/ptat_res.toml signoff/ota.toml signoff/dac.toml \
 	signoff/comparator.toml signoff/startup.toml signoff/bias.toml signoff/calsw.toml
 
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: all pytest signoff
